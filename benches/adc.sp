@@ -1,0 +1,86 @@
+adc bench: the whole ADC on transistors converts the staircase; supply power; reset case
+* The specification, Part 3. Conditions: VREFL = 0.7 V, VREFH = 1.1 V, VCM = 1.1 V ideal;
+* 20 uA into IBIAS; VDDA = VDDD = {vdd}; VIN through 100 ohm from an ideal source; CLK at
+* 4 fs (fs_mhz, default 100), 50% duty, 50 ps edges; RST_N low for the first two periods.
+* CLK rises at (n + 0.5) tclk. The control logic's release enters slot 1 at the edge
+* e_r = 4.5 tclk (two synchroniser edges after RST_N rises, then the counter), so
+* conversion j has slot 1 at e_r + 4 j tclk and its compare edge at e_r + (4 j + 3) tclk,
+* and its DVALID rises 3 periods later (the latency stated by the logic).
+* Staircase: step k (VIN = VREFL + (k + 0.5) LSB, k = 0..15) for conversions 2k and 2k+1,
+* VIN changing in the middle of slot 1 (auto-zero, S_amp open).
+* Reset case (design-review finding R4): after the staircase VIN rests at 9.5 LSB (code 9);
+* RST_N falls in slot 3 of conversion 33 (mid-conversion) for three periods and is
+* released; every DVALID after that must carry code 9, and at least two must come.
+* Saved: DOUT, DVALID, VIN's source, the supply, reference and bias quantities only.
+* benches/adc_post.py judges the waveform: code_errors, reset_errors, p_supply_mw,
+* p_ref_mw, p_bias_mw.
+.include cells/adc_top.spice
+.include cells/adc_core.spice
+.include cells/adc_slice.spice
+.include cells/adc_ctrl.spice
+
+.param fs_mhz=100
+.param tclk={1e-6/(4*fs_mhz)} tr=50p
+.param e_r={4.5*tclk} tq={8*tclk} tv0={e_r+0.5*tclk}
+.param trst={e_r+134.3*tclk} tstop={trst+22*tclk}
+.param lsb=0.025
+.csparam tclk={tclk}
+.csparam e_r={e_r}
+.csparam trst={trst}
+.csparam tstop={tstop}
+.csparam fs_mhz={fs_mhz}
+
+Vdda vdda 0 {vdd}
+Vddd vddd 0 {vdd}
+Vrefh vrefh 0 1.1
+Vrefl vrefl 0 0.7
+Vvcm vcm 0 1.1
+Iref 0 ibias 20u
+Vclk clk 0 pulse(0 {vdd} {0.5*tclk-0.5*tr} {tr} {tr} {0.5*tclk-tr} {tclk})
+Vrst rst_n 0 pwl(0 0 {2*tclk} 0 {2*tclk+tr} {vdd} {trst} {vdd} {trst+tr} 0
++ {trst+3*tclk} 0 {trst+3*tclk+tr} {vdd})
+Vin vin_src 0 pwl(0 {0.7+0.5*lsb}
++ {tv0+1*tq} {0.7+0.5*lsb}  {tv0+1*tq+tr} {0.7+1.5*lsb}
++ {tv0+2*tq} {0.7+1.5*lsb}  {tv0+2*tq+tr} {0.7+2.5*lsb}
++ {tv0+3*tq} {0.7+2.5*lsb}  {tv0+3*tq+tr} {0.7+3.5*lsb}
++ {tv0+4*tq} {0.7+3.5*lsb}  {tv0+4*tq+tr} {0.7+4.5*lsb}
++ {tv0+5*tq} {0.7+4.5*lsb}  {tv0+5*tq+tr} {0.7+5.5*lsb}
++ {tv0+6*tq} {0.7+5.5*lsb}  {tv0+6*tq+tr} {0.7+6.5*lsb}
++ {tv0+7*tq} {0.7+6.5*lsb}  {tv0+7*tq+tr} {0.7+7.5*lsb}
++ {tv0+8*tq} {0.7+7.5*lsb}  {tv0+8*tq+tr} {0.7+8.5*lsb}
++ {tv0+9*tq} {0.7+8.5*lsb}  {tv0+9*tq+tr} {0.7+9.5*lsb}
++ {tv0+10*tq} {0.7+9.5*lsb}  {tv0+10*tq+tr} {0.7+10.5*lsb}
++ {tv0+11*tq} {0.7+10.5*lsb} {tv0+11*tq+tr} {0.7+11.5*lsb}
++ {tv0+12*tq} {0.7+11.5*lsb} {tv0+12*tq+tr} {0.7+12.5*lsb}
++ {tv0+13*tq} {0.7+12.5*lsb} {tv0+13*tq+tr} {0.7+13.5*lsb}
++ {tv0+14*tq} {0.7+13.5*lsb} {tv0+14*tq+tr} {0.7+14.5*lsb}
++ {tv0+15*tq} {0.7+14.5*lsb} {tv0+15*tq+tr} {0.7+15.5*lsb}
++ {tv0+16*tq} {0.7+15.5*lsb} {tv0+16*tq+tr} {0.7+9.5*lsb})
+Rin vin_src vin 100
+
+XDUT vdda vddd 0 vin vrefh vrefl vcm ibias clk rst_n dout0 dout1 dout2 dout3 dvalid adc_top
+* the output pins' loads (a register of the host chip and its wire)
+Cl0 dout0 0 10f
+Cl1 dout1 0 10f
+Cl2 dout2 0 10f
+Cl3 dout3 0 10f
+Cl4 dvalid 0 10f
+
+.save v(dout0) v(dout1) v(dout2) v(dout3) v(dvalid) v(vin_src) v(ibias)
++ i(vdda) i(vddd) i(vrefh) i(vrefl) i(vvcm)
+.options savecurrents=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+set wr_digits=8
+echo "tclk = $&tclk" > adc_meta.txt
+echo "e_r = $&e_r" >> adc_meta.txt
+echo "trst = $&trst" >> adc_meta.txt
+echo "tstop = $&tstop" >> adc_meta.txt
+echo "fs_mhz = $&fs_mhz" >> adc_meta.txt
+tran 10p $&tstop 0 20p
+wrdata adc_wave.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dvalid) v(vin_src) v(ibias) i(vdda) i(vddd) i(vrefh) i(vrefl) i(vvcm)
+echo "adc_wave_written = 1"
+.endc
+.end

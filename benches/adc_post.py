@@ -1,0 +1,121 @@
+"""Judges the adc bench's waveform (the specification, Part 3: staircase, supply power).
+
+Reads adc_meta.txt and adc_wave.txt that benches/adc.sp wrote in $SIGNOFF_DIR and prints
+code_errors, conversions, reset_errors, reset_dvalids, p_supply_mw, p_ref_mw, p_bias_mw.
+Anything it can't read or place is an error (non-zero exit), never a zero.
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from meas import adcmeas as m  # noqa: E402
+
+LATENCY = 3          # clk periods from the compare edge to DVALID (stated by adc_ctrl)
+STEPS = 16
+PER_STEP = 2         # conversions a step
+NAMES = ["v(dout0)", "v(dout1)", "v(dout2)", "v(dout3)", "v(dvalid)", "v(vin_src)", "v(ibias)",
+         "i(vdda)", "i(vddd)", "i(vrefh)", "i(vrefl)", "i(vvcm)"]
+
+
+def read_meta(path):
+    meta = {}
+    try:
+        with open(path) as fh:
+            for line in fh:
+                if line.strip():
+                    key, _, value = line.partition("=")
+                    meta[key.strip()] = float(value)
+    except (OSError, ValueError) as exc:
+        raise m.WaveformError(f"{path}: {exc}") from exc
+    for key in ("tclk", "e_r", "trst", "tstop"):
+        if key not in meta:
+            raise m.WaveformError(f"{path}: no {key}")
+    return meta
+
+
+def judge(run_dir, vdd):
+    meta = read_meta(os.path.join(run_dir, "adc_meta.txt"))
+    w = m.read_wrdata(os.path.join(run_dir, "adc_wave.txt"), NAMES, meta["tstop"])
+    t = w["time"]
+    tclk, e_r, trst = meta["tclk"], meta["e_r"], meta["trst"]
+    half = 0.5 * vdd
+
+    rises = m.crossings(t, w["v(dvalid)"], half, rising=True)
+    mid = rises + 0.5 * tclk
+    bits = [m.sample_at(t, w[f"v(dout{b})"], mid) > half for b in range(4)]
+    codes = sum(bits[b].astype(int) << b for b in range(4))
+
+    # staircase: DVALID of conversion j rises at e_r + (4 j + 3 + LATENCY) tclk
+    first = e_r + (3 + LATENCY) * tclk
+    n_conv = STEPS * PER_STEP
+    seen = {}
+    for tr, code in zip(rises, codes):
+        if tr >= trst:
+            continue
+        x = (tr - first) / (4 * tclk)
+        j = int(round(x))
+        if abs(x - j) > 0.25:
+            raise m.WaveformError(f"DVALID at {tr:.4g} s is off the conversion grid (x = {x:.3f})")
+        if 0 <= j < n_conv:
+            if j in seen:
+                raise m.WaveformError(f"two DVALID pulses for conversion {j}")
+            seen[j] = int(code)
+    errors = 0
+    for j in range(n_conv):
+        step = j // PER_STEP
+        t_cmp = first + 4 * j * tclk - LATENCY * tclk + 0.25 * tclk
+        vin = float(m.sample_at(t, w["v(vin_src)"], t_cmp))
+        ideal = int(m.quantize(vin, m.ideal_thresholds()))
+        if ideal != step:
+            raise m.WaveformError(f"stimulus misaligned: conversion {j} sees VIN = {vin:.4f} V, "
+                                  f"code {ideal}, not step {step}")
+        if seen.get(j) != step:
+            errors += 1
+
+    # reset case: every DVALID after RST_N falls carries code 9, and at least two come
+    after = [int(c) for tr, c in zip(rises, codes) if tr > trst]
+    reset_errors = sum(1 for c in after if c != 9) + max(0, 2 - len(after))
+
+    # power over the staircase's whole conversions, slot 1 of conversion 0 to 32 conversions on
+    t0, t1 = e_r, e_r + 4 * n_conv * tclk
+    sel = (t >= t0) & (t <= t1)
+    if sel.sum() < 100:
+        raise m.WaveformError("too few samples in the power window")
+
+    def mean_power(p):
+        return float(np.trapezoid(p[sel], t[sel]) / (t[sel][-1] - t[sel][0]))
+
+    p_supply = mean_power(-vdd * (w["i(vdda)"] + w["i(vddd)"]))
+    p_ref = mean_power(-(1.1 * w["i(vrefh)"] + 0.7 * w["i(vrefl)"] + 1.1 * w["i(vvcm)"]))
+    p_bias = mean_power(20e-6 * w["v(ibias)"])
+    return {
+        "code_errors": errors,
+        "conversions": len(seen),
+        "reset_errors": reset_errors,
+        "reset_dvalids": len(after),
+        "p_supply_mw": 1e3 * p_supply,
+        "p_ref_mw": 1e3 * p_ref,
+        "p_bias_mw": 1e3 * p_bias,
+    }
+
+
+def main():
+    run_dir = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not vdd > 0:
+        print("adc_post: SIGNOFF_VDD is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = judge(run_dir, vdd)
+    except m.WaveformError as exc:
+        print(f"adc_post: {exc}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,164 @@
+ctrl bench: adc_ctrl (synthesised kit cells) at transistor level, 100 MS/s
+* The conversion-control logic of the plan (sections 2-3) from its generated netlist.
+* CLK 400 MHz (2.5 ns, 50% duty, 50 ps edges); RST_N low for the first two CLK periods;
+* d[15:1] from PWL sources, one thermometer code a conversion, changed 0.5 ns after the
+* compare edge (start of slot 0) as the slices' SR latches would; 10 fF on every output.
+* Figures:
+*   phase_errors  wrong phase levels (azr, oosr, ampr, latr at VDD/2) sampled mid-slot in
+*                 every slot from t = 0 to 8 conversions after release (36 slots), plus
+*                 the times ampr and azr are both above VDD/2 (overlap events, any instant)
+*   code_errors   dout at the middle of each expected dvalid pulse against the code
+*                 decided at the compare edge 3 CLK periods earlier (the RTL's latency),
+*                 7 conversions
+*   dvalid_pulses rises of dvalid through VDD/2 over the whole run (7 expected)
+*   p_ctrl_uw     mean VDDD power over 8 whole conversions after release
+*   c_clk_ff      CLK pin load, from the charge of one rising edge
+*   p_clkpin_uw   power a clock driver spends on that load at 400 MHz (not in p_ctrl_uw)
+*   ovl_ps        total time ampr and azr are both above VDD/2
+*   gap_min_ps    smallest gap between one of ampr, azr falling and the other rising
+*                 through VDD/2 at the handovers (negative: overlap)
+.include cells/adc_ctrl.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+
+* Supplies and clock. CLK edge m (50% point) at 1.275 ns + m * 2.5 ns.
+Vdd vddd 0 {vdd}
+Vclk clk 0 pulse(0 {vdd} 1.25n 50p 50p 1.2n 2.5n)
+* Release at 5 ns, between edges 1 and 2: the synchroniser passes it at edge 3 and
+* edge 4 (11.25 ns) enters slot 1; slot 0 starts at edges 7, 11, 15, ...
+Vrst rst_n 0 pwl(0 0 5n 0 5.05n {vdd})
+
+* Thermometer codes: 5 before the first compare edge (a stale decision from before
+* reset), then 10, 15, 0, 10, 15, 0, ... from 0.5 ns after each compare edge (edges
+* 7, 11, ...: 18.75 ns + 10 ns j). dn1 drives D1-D5 (ones in codes 5, 10, 15), dn2 D6-D10
+* (codes 10, 15), dn3 D11-D15 (code 15).
+Vg1 dn1 0 pwl(0 {vdd} 39.25n {vdd} 39.30n 0 49.25n 0 49.30n {vdd}
++ 69.25n {vdd} 69.30n 0 79.25n 0 79.30n {vdd})
+Vg2 dn2 0 pwl(0 0 19.25n 0 19.30n {vdd} 39.25n {vdd} 39.30n 0 49.25n 0 49.30n {vdd}
++ 69.25n {vdd} 69.30n 0 79.25n 0 79.30n {vdd})
+Vg3 dn3 0 pwl(0 0 29.25n 0 29.30n {vdd} 39.25n {vdd} 39.30n 0
++ 59.25n 0 59.30n {vdd} 69.25n {vdd} 69.30n 0 89.25n 0 89.30n {vdd})
+
+Xdut vddd 0 clk rst_n dn1 dn1 dn1 dn1 dn1 dn2 dn2 dn2 dn2 dn2 dn3 dn3 dn3 dn3 dn3
++ azr oosr ampr latr dout0 dout1 dout2 dout3 dvalid adc_ctrl
+
+* Light loads: the phase generator's inputs and the output port.
+Cazr azr 0 10f
+Coosr oosr 0 10f
+Campr ampr 0 10f
+Clatr latr 0 10f
+Cd0 dout0 0 10f
+Cd1 dout1 0 10f
+Cd2 dout2 0 10f
+Cd3 dout3 0 10f
+Cdv dvalid 0 10f
+
+.control
+save v(vddd) v(clk) v(azr) v(oosr) v(ampr) v(latr) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) i(vdd) i(vclk)
+tran 5p 92.5n 0 20p
+* Everything below reads a copy on a uniform 5 ps grid (linearize), by index, so no
+* measure can fail and none prints. Comparisons are written gt, lt, eq, ne, le: '>' on a
+* control line would be a redirection.
+linearize
+let tstep = time[1] - time[0]
+let npt = length(time)
+let vdd_v = v(vddd)[0]
+let vh = vdd_v / 2
+
+* -- phases, sampled mid-slot (1.25 ns after CLK edge m at 1.275 ns + 2.5 ns m).
+* The slot after edge m is the reset park for m <= 3, else (m - 3) mod 4.
+let perr = 0
+let m = 0
+while m le 35
+  let k = floor((2.525n + 2.5n * m) / tstep + 0.5)
+  let e_az = 1
+  let e_oo = 1
+  let e_am = 0
+  let e_la = 0
+  if m gt 3
+    let s = m - 3 - 4 * floor((m - 3) / 4)
+    let e_az = (s eq 1) or (s eq 2)
+    let e_oo = s eq 2
+    let e_am = (s eq 3) or (s eq 0)
+    let e_la = s eq 0
+  end
+  let perr = perr + ((v(azr)[k] gt vh) ne e_az) + ((v(oosr)[k] gt vh) ne e_oo)
+  let perr = perr + ((v(ampr)[k] gt vh) ne e_am) + ((v(latr)[k] gt vh) ne e_la)
+  let m = m + 1
+end
+
+* -- ampr and azr both above VDD/2 at any instant: the number of such events (rises of
+* the 0/1 overlap vector: the positive part of its derivative times the step, summed) and
+* their total length.
+let both = (v(azr) gt vh) and (v(ampr) gt vh)
+let ovl_ps = mean(both) * npt * tstep * 1e12
+let dboth = deriv(both) * tstep
+let nov = floor(mean((dboth gt 0) * dboth) * npt + 0.5)
+let phase_errors = perr + nov
+
+* Handover gaps: at slot 0->1 ampr falls and azr rises, at slot 2->3 azr falls and ampr
+* rises. In a 1 ns window from 0.2 ns before the edge, the crossing time of a falling
+* phase is the window start plus its samples above VDD/2, of a rising one its samples below.
+let gap_min_ps = 1e6
+let m = 6
+while m le 34
+  let i0 = floor((1.275n + 2.5n * m - 0.2n) / tstep)
+  let i1 = i0 + floor(1n / tstep)
+  let az_w = v(azr)[i0,i1]
+  let am_w = v(ampr)[i0,i1]
+  let nw = length(az_w)
+  let hi_az = mean(az_w gt vh) * nw
+  let hi_am = mean(am_w gt vh) * nw
+  if (m - 4 * floor(m / 4)) eq 0
+    let gap = ((nw - hi_az) - hi_am) * tstep * 1e12
+  else
+    let gap = ((nw - hi_am) - hi_az) * tstep * 1e12
+  end
+  if gap lt gap_min_ps
+    let gap_min_ps = gap
+  end
+  let m = m + 2
+end
+
+* -- dvalid rises through VDD/2 over the whole run.
+let dv = v(dvalid) gt vh
+let ddv = deriv(dv) * tstep
+let dvalid_pulses = floor(mean((ddv gt 0) * ddv) * npt + 0.5)
+
+* -- codes: the expected dvalid pulses follow edges 10, 14, ... (26.275 ns + 10 ns j),
+* sampled 1.25 ns later; conversion j carries code 10, 15, 0 for j mod 3 = 0, 1, 2.
+let cerr = 0
+let j = 0
+while j le 6
+  let k = floor((27.525n + 10n * j) / tstep + 0.5)
+  let code = (v(dout0)[k] gt vh) + 2 * (v(dout1)[k] gt vh)
+  let code = code + 4 * (v(dout2)[k] gt vh) + 8 * (v(dout3)[k] gt vh)
+  let jm = j - 3 * floor(j / 3)
+  let ecode = 10 * (jm eq 0) + 15 * (jm eq 1)
+  let cerr = cerr + ((code ne ecode) or (v(dvalid)[k] lt vh))
+  let j = j + 1
+end
+let code_errors = cerr
+
+* -- power over 8 whole conversions from the first slot-1 edge (11.275 ns).
+let k0 = floor(11.275n / tstep + 0.5)
+let k1 = floor(91.275n / tstep + 0.5)
+let p_ctrl_uw = -mean(i(vdd)[k0,k1]) * vdd_v * 1e6
+* The CLK pin's load, charged by the bench's ideal source, is not in p_ctrl_uw: its charge
+* over one rising edge gives the power a clock driver would draw from its supply.
+let k0 = floor(51.175n / tstep + 0.5)
+let k1 = floor(51.875n / tstep + 0.5)
+let q_clk = -mean(i(vclk)[k0,k1]) * (k1 - k0 + 1) * tstep
+let c_clk_ff = q_clk / vdd_v * 1e15
+let p_clkpin_uw = q_clk * vdd_v * 400e6 * 1e6
+
+echo "phase_errors = $&phase_errors"
+echo "code_errors = $&code_errors"
+echo "dvalid_pulses = $&dvalid_pulses"
+echo "p_ctrl_uw = $&p_ctrl_uw"
+echo "p_clkpin_uw = $&p_clkpin_uw"
+echo "c_clk_ff = $&c_clk_ff"
+echo "ovl_ps = $&ovl_ps"
+echo "gap_min_ps = $&gap_min_ps"
+.endc
+.end

@@ -1,0 +1,42 @@
+* adc_slice: one comparator slice of the flash ADC (a level: leaf cells and capacitors).
+* Auto-zero by output offset storage (the plan, sections 1 and 3):
+*   auto-zero (AZTAP, AZCM, then AZOOS): Cin+ bottom plate on TAP, both preamp gates on VCM;
+*     in slot 2 the latch-side plates of Coos sit on VCM and store the preamp's output offset.
+*   AMP: Cin+ bottom plate on VIN, so the + gate moves by k (VIN - TAP_az) and the - gate by
+*     k (TAP_cmp - TAP_az) through Cin-, whose bottom plate stays on TAP: the latch sees
+*     A k k2 (VIN - TAP) with the tap's value at the compare edge, and the two S_cm
+*     injections are common mode.
+*   LAT rising: the latch decides; D holds until the next LAT.
+* D = 1 when VIN is above TAP.
+* Capacitors are cap_mim_m3_1 (about 2.06 fF/um2): the node that must stay clean (gate,
+* latch input) is on the top plate c0, the driven node on the bottom plate c1, which
+* carries the bottom-plate parasitic in layout.
+*   Cin+, Cin-: 10 x 10 um, 206 fF: k = Cin/(Cin + Cgate + Cpar) >= 0.8 (the plan, section 4).
+*   Coos+, Coos-: 7 x 7 um, 101 fF: k2 = Coos/(Coos + Clatch + Cpar) >= 0.85 with the latch's
+*     input near 15 fF, and RL Coos (about 1.5 ns) settles within slot 2.
+* Switches (adc_tgate, lvt pair): six a slice: S_tap, S_amp on the Cin+ bottom plate, S_cm+
+* and S_cm- at the gates, S_oos+ and S_oos- at the latch-side plates.
+* Estimated wire loads (until the layout gives them): 3 fF on each gate and latch input,
+* 5 fF on each preamp output and on the Cin+ bottom plate.
+.subckt adc_slice VDDA VSS VIN TAP VCM VBN VBNC VBL AZCM AZOOS AZTAP AMP LAT D
+XStap TAP bp AZTAP VDDA VSS adc_tgate
+XSamp VIN bp AMP   VDDA VSS adc_tgate
+XCinp gp bp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCinn gn TAP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XScmp gp VCM AZCM VDDA VSS adc_tgate
+XScmn gn VCM AZCM VDDA VSS adc_tgate
+XPRE VDDA VSS gp gn outp outn VBN VBNC adc_preamp
+XCop lp outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCon ln outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XSoosp lp VCM AZOOS VDDA VSS adc_tgate
+XSoosn ln VCM AZOOS VDDA VSS adc_tgate
+XLAT VDDA VSS lp ln LAT VBL D adc_latch
+* estimated wire loads
+Cwgp gp VSS 3f
+Cwgn gn VSS 3f
+Cwlp lp VSS 3f
+Cwln ln VSS 3f
+Cwop outp VSS 5f
+Cwon outn VSS 5f
+Cwbp bp VSS 5f
+.ends adc_slice

@@ -1,0 +1,1 @@
+"""Measurement code of the flash ADC's benches (numpy and scipy)."""
