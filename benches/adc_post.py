@@ -3,6 +3,7 @@
 Reads adc_meta.txt and adc_wave.txt that benches/adc.sp wrote in $SIGNOFF_DIR and prints
 code_errors, conversions, reset_errors, reset_dvalids, p_supply_mw, p_ref_mw, p_bias_mw.
 Anything it can't read or place is an error (non-zero exit), never a zero.
+With --codes RUN_DIR (the main job, `make adc`) it also prints each conversion's code.
 """
 import os
 import sys
@@ -90,7 +91,8 @@ def judge(run_dir, vdd):
     p_supply = mean_power(-vdd * (w["i(vdda)"] + w["i(vddd)"]))
     p_ref = mean_power(-(1.1 * w["i(vrefh)"] + 0.7 * w["i(vrefl)"] + 1.1 * w["i(vvcm)"]))
     p_bias = mean_power(20e-6 * w["v(ibias)"])
-    return {
+    table = [(j, j // PER_STEP, seen.get(j)) for j in range(n_conv)]
+    return table, after, {
         "code_errors": errors,
         "conversions": len(seen),
         "reset_errors": reset_errors,
@@ -101,17 +103,37 @@ def judge(run_dir, vdd):
     }
 
 
+def vdd_of_run(run_dir):
+    """The supply of a run, read from its deck (`.param vdd=...`), for --codes."""
+    with open(os.path.join(run_dir, "run.sp")) as fh:
+        for line in fh:
+            if line.lower().startswith(".param vdd="):
+                return float(line.split("=", 1)[1])
+    raise m.WaveformError(f"{run_dir}/run.sp: no .param vdd")
+
+
 def main():
-    run_dir = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not vdd > 0:
-        print("adc_post: SIGNOFF_VDD is not set", file=sys.stderr)
-        return 2
+    show = len(sys.argv) == 3 and sys.argv[1] == "--codes"
     try:
-        figures = judge(run_dir, vdd)
-    except m.WaveformError as exc:
+        if show:
+            run_dir = sys.argv[2]
+            vdd = vdd_of_run(run_dir)
+        else:
+            run_dir = os.environ.get("SIGNOFF_DIR", ".")
+            vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+            if not vdd > 0:
+                print("adc_post: SIGNOFF_VDD is not set", file=sys.stderr)
+                return 2
+        table, after, figures = judge(run_dir, vdd)
+    except (m.WaveformError, OSError) as exc:
         print(f"adc_post: {exc}", file=sys.stderr)
         return 1
+    if show:
+        print("conversion  step  code")
+        for j, step, code in table:
+            mark = "" if code == step else "   <- wrong"
+            print(f"{j:10d}  {step:4d}  {'-' if code is None else code:>4}{mark}")
+        print(f"after the mid-conversion reset: codes {after} (VIN at code 9)")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
     return 0

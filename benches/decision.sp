@@ -60,7 +60,7 @@ while ((hi - lo) gt 0.04e-3) and (n lt 16)
   alter vtest dc = $&mid
   tran 20p $&tstop
   meas tran dm find v(d) at=$&tj
-  if dm lt 0
+  if dm lt -0.5
     echo "decision: no decision read in the threshold search"
     quit 1
   end

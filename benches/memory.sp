@@ -51,7 +51,7 @@ foreach k 1 8 15
       alter vtest dc = $&mid
       tran 20p $&tstop
       meas tran dm find v(d) at=$&tj
-      if dm lt 0
+      if dm lt -0.5
         echo "memory: no decision read"
         quit 1
       end

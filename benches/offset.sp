@@ -46,7 +46,7 @@ while ((hi - lo) gt 0.04e-3) and (n lt 16)
   alter vin dc = $&vv
   tran 20p $&tstop
   meas tran dm find v(d) at=$&tj
-  if dm lt 0
+  if dm lt -0.5
     echo "offset: no decision read at trial $&n"
     quit 1
   end

@@ -23,8 +23,8 @@ Xb vdda 0 ib vbn vbnc vbl adc_bias
 
 Vbp bp 0 dc 1.1 ac 0.5 pwl(0 1.1 1n 1.1 1.001n 1.101)
 Vbn bn 0 dc 1.1 ac -0.5 pwl(0 1.1 1n 1.1 1.001n 1.099)
-XCinp bp g1 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCinn bn g2 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCinp bp g1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCinn bn g2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Rg1 g1 vcm 1G noisy=0
 Rg2 g2 vcm 1G noisy=0
 Cpg1 g1 0 4f
@@ -34,8 +34,8 @@ Xp vddp 0 g1 g2 outp outn vbn vbnc adc_preamp
 
 Cwp outp 0 5f
 Cwn outn 0 5f
-XCoosp outp lp sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-XCoosn outn ln sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCoosp outp lp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCoosn outn ln sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 Clp lp 0 15f
 Cln ln 0 15f
 Rlp lp vcm 1G noisy=0

@@ -2,15 +2,19 @@
 * Inputs are the registered slot phases of the control logic (kit flops on VDDD):
 *   AZR (slots 1-2), OOSR (slot 2), AMPR (slots 3-0), LATR (slot 0).
 * Outputs, each of one unit delay D (about 150-300 ps over corners) per step:
-*   AZCM  = AZR  and AZR_d1   rises D after AZR,  falls at once      (gates let go first)
+*   AZCM  = AZR  and AZR      rises at once,      falls at once      (gates let go first)
 *   AZOOS = OOSR or  OOSR_d1  rises at once,      falls D after OOSR (offset stored second)
 *   AZTAP = AZR_d1 or AZR_d2  rises D after AZR,  falls 2D after AZR (tap released third)
 *   AMP   = AMPR and AMPR_d3  rises 3D after AMPR, falls at once     (input last; off first)
 *   LAT   = LATR and LATR     same gate and buffer delay as the others (compare edge)
 * So at the end of auto-zero the order is AZCM, AZOOS, AZTAP falling, then AMP rising,
-* and at its start AMP and LAT fall before AZTAP and AZCM rise: every switch opens before
-* the next closes (the plan, section 3; design-review finding R8). Every output passes the
-* same two-input gate and the same three-inverter buffer, so the steps are set by D alone.
+* and at its start AMP falls before AZTAP rises (S_amp and S_tap share the input
+* capacitor's bottom plate): every switch opens before the next closes (the plan,
+* section 3; design-review finding R8). AZCM may close as AMP opens (S_cm only holds the
+* gates at VCM), so it rises with AZR: auto-zero keeps the whole of its two slots less the
+* gate delays (4.49 ns at ss_0C_1v70 when AZCM waited one D, against 4.5 ns).
+* Every output passes the same two-input gate and the same three-inverter buffer, so the
+* steps are set by D alone.
 * Written as transistors on purpose: delay chains written in RTL do not survive synthesis.
 * Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + 0.29) for single-finger devices.
 
@@ -62,7 +66,7 @@ XDM1 AMPR  ampr_d1 VDDD VSS phg_dly
 XDM2 ampr_d1 ampr_d2 VDDD VSS phg_dly
 XDM3 ampr_d2 ampr_d3 VDDD VSS phg_dly
 * edge logic (inverted sense), then the buffers restore it
-XGCM  AZR    azr_d1  azcm_b  VDDD VSS phg_nand2
+XGCM  AZR    AZR     azcm_b  VDDD VSS phg_nand2
 XGOOS OOSR   oosr_d1 azoos_b VDDD VSS phg_nor2
 XGTAP azr_d1 azr_d2  aztap_b VDDD VSS phg_nor2
 XGAMP AMPR   ampr_d3 amp_b   VDDD VSS phg_nand2

@@ -12,8 +12,10 @@
 * latch input) is on the top plate c0, the driven node on the bottom plate c1, which
 * carries the bottom-plate parasitic in layout.
 *   Cin+, Cin-: 10 x 10 um, 206 fF: k = Cin/(Cin + Cgate + Cpar) >= 0.8 (the plan, section 4).
-*   Coos+, Coos-: 7 x 7 um, 101 fF: k2 = Coos/(Coos + Clatch + Cpar) >= 0.85 with the latch's
-*     input near 15 fF, and RL Coos (about 1.5 ns) settles within slot 2.
+*   Coos+, Coos-: 8 x 8 um, 132 fF: k2 = Coos/(Coos + Clatch + Cpar) = 0.885 at ff_105C_1v90
+*     with the latch's 14 fF input, so A k k2 >= 7 there (preamp bench: 7.07; 6.83 with
+*     7 x 7 um). RL Coos is 1.5-2.4 ns; slot 2 only stores the small change since the last
+*     auto-zero, the preamp having recovered in slot 1 (memory bench).
 * Switches (adc_tgate, lvt pair): six a slice: S_tap, S_amp on the Cin+ bottom plate, S_cm+
 * and S_cm- at the gates, S_oos+ and S_oos- at the latch-side plates.
 * Estimated wire loads (until the layout gives them): 3 fF on each gate and latch input,
@@ -26,8 +28,8 @@ XCinn gn TAP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XScmp gp VCM AZCM VDDA VSS adc_tgate
 XScmn gn VCM AZCM VDDA VSS adc_tgate
 XPRE VDDA VSS gp gn outp outn VBN VBNC adc_preamp
-XCop lp outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCon ln outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCop lp outp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCon ln outn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XSoosp lp VCM AZOOS VDDA VSS adc_tgate
 XSoosn ln VCM AZOOS VDDA VSS adc_tgate
 XLAT VDDA VSS lp ln LAT VBL D adc_latch

@@ -4,14 +4,14 @@
 * prints 190-270 ps steps):
 *   end of auto-zero (slot 3 edge): AZCM falls at +d, AZOOS +2d, AZTAP +3d, AMP rises +4d;
 *   compare edge (slot 0 edge): LAT rises at +d;
-*   start of auto-zero (slot 1 edge): AMP and LAT fall at +d, AZCM and AZTAP rise at +2d;
+*   start of auto-zero (slot 1 edge): AMP, LAT fall and AZCM rise at +d, AZTAP rises at +2d;
 *   slot 2 edge: AZOOS rises at +d.
 * Time 0 lies t0 = 0.5 ns into slot 2, with every auto-zero switch on, so the operating
 * point is a settled auto-zero and every node has a DC path. Period P = 4 ts; the compare
 * edges (LAT at 50%) are at tlat_n = 2 ts + d - t0 + tr/2 + n P, n = 0, 1, 2 ...
 .param fs_mhz=100
 .param ts={1e-6/(4*fs_mhz)} dstep=200p tr=50p t0=0.5n per={4*ts}
-.param a_cm={ts+dstep-t0}   b_cm={3*ts+2*dstep-t0}
+.param a_cm={ts+dstep-t0}   b_cm={3*ts+dstep-t0}
 .param a_oos={ts+2*dstep-t0} b_oos={4*ts+dstep-t0}
 .param a_tap={ts+3*dstep-t0} b_tap={3*ts+2*dstep-t0}
 .param a_amp={ts+4*dstep-t0} b_amp={3*ts+dstep-t0}

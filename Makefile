@@ -1,0 +1,41 @@
+# delta-tare: 4-bit 100 MS/s auto-zeroed flash ADC on SKY130.
+#   make setup   install what the project uses (Python packages; Debian packages if missing)
+#   make adc     the main job: the whole ADC on transistors converts the staircase at
+#                typical (tt_27C_1v80) and prints its codes and power
+#   make test    pytest, then the sign-off run, then the open items (signoff/pending)
+#   make rtl     the control logic's RTL test, synthesis and SPICE netlist
+# Every simulation runs through `signoff` (the project's sign-off command).
+
+PYTHON ?= python3
+JOBS   ?= $(shell nproc)
+CORNER ?= tt_27C_1v80
+
+.PHONY: setup adc test pytest signoff pending rtl rtl-test clean
+
+setup:
+	bash scripts/setup.sh
+
+adc: setup
+	signoff sim signoff/adc.toml adc --corner $(CORNER)
+	$(PYTHON) benches/adc_post.py --codes build/signoff/adc.sim.adc/spec/adc/$(CORNER)
+
+test: setup pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests; rc=$$?; if [ $$rc -eq 5 ]; then echo "pytest: no tests collected" >&2; exit 1; fi; exit $$rc
+
+signoff:
+	signoff run signoff/adc.toml -j $(JOBS)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+rtl:
+	$(MAKE) -C rtl all
+
+rtl-test:
+	$(MAKE) -C rtl test
+
+clean:
+	rm -rf build

@@ -1,0 +1,79 @@
+# Design failures
+
+Each failure met while building, with its cause and fix. Figures name the bench and corner
+that showed them (`signoff sim signoff/adc.toml BENCH --corner CORNER`).
+
+## Preamplifier (adc_preamp, adc_bias)
+- **Gain far below the estimate.** A plain nfet_01v8_lvt 4/0.15 pair gave A = 6.5, not about
+  11. Cause: the pair's output resistance at L = 0.15 um (about 19 kohm) in parallel with the
+  16 kohm load. Fix: L = 0.25 um (about 55 kohm).
+- **Miller capacitance cut k.** Widening the pair for gm/I took k from 0.93 (W = 4) to 0.59
+  (W = 24), and A k k2 topped out near 6.5 at ff_105C_1v90. Cause: Cgd of about 0.5 fF/um
+  times (1 + A). Fix: a small MIM capacitor from each gate to the output of its own side
+  cancels most of it, sized to stay under full cancellation (k 0.87-0.99 over the corners).
+- **Cascode and tail in triode.** The first bias (tail 10/1, VBNC diode 0.5/2) put VBNC at
+  1.19 V. Cause: devices too small for 100 uA, VBNC diode too weak. Fix: tail 60/1, cascode
+  60/0.5, VBNC diode 1.45/2: 74-81 mV of Vds - Vdsat at every corner (bias bench).
+- **Tail current moved the wrong way** when the replica was trimmed. Cause: the mirror ratio's
+  direction taken backwards. Fix: replica width 11.4 um, 100.4 uA at tt.
+- **Tuning decks disagreed with signoff** by about 4% in gain at 0 C and 105 C. Cause: signoff
+  runs ngspice with `ngbehavior=hsa`; the tuning decks did not. Fix: the same `.spiceinit`
+  settings in any deck run by hand.
+- **.noise gave no data** after a `save` of a few vectors. Fix: `save all` before .noise.
+- **Open: A k k2 = 6.78 at ff_105C_1v90** against the plan's 7 (preamp bench). The poly load's
+  spread over corners sets it; RL's ceiling at ss_105C_1v70 already puts the output common
+  mode at 0.68 V. Listed in signoff/pending.
+
+## Latch (adc_latch)
+- **Upper latch stuck in reset.** With a regular-Vt PMOS cross pair as the only load and a
+  regular-Vt equaliser, the pair's drains sat at 0.43 V at tt; the pair went into triode and
+  the latch repeated its last state. Cause: the kit's pfet_01v8 has |Vt| near 1 V. Fix:
+  res_high_po loads set the drains near VDDA - 0.3 V, and the upper latch became low-Vt.
+- **The pair conducted backwards** (about 150 uA while LAT was high) with a transmission-gate
+  W3 and the lower nodes reset to VSS. Fix: W3 is a low-Vt PMOS and the lower nodes are
+  precharged high.
+- **The lower latch fought its precharge** (160 uA in reset). Fix: a foot switch.
+- **Regular-Vt W3 did not conduct at the compare edge.** Fix: low-Vt W3 with the drains raised
+  by the resistor loads. pfet_01v8_lvt at L = 0.15 has no model ('could not find a valid
+  modelname'): its shortest length is 0.35 um.
+- **The lower latch dominated the offset** (a 10 mV shift of one of its devices moved the
+  offset 14 mV). Cause: its foot closed on LAT itself, so it regenerated before the pair's
+  imbalance arrived. Fix: the foot closes one slow inverter after LAT (shift 3.4-4.1 mV), and
+  the lower pair is 2/0.3.
+- **Open: 66.6 uA at tt** against the plan's 60 uA (latch bench): the 30 uA tail plus the
+  loser's load current while LAT is high.
+
+## Phase generator (adc_phgen)
+- **Unit delay four times too long.** The first delay unit, four inverters at L = 0.5 um, gave
+  600-750 ps steps at tt: AZ 4.17 ns and AMP 0.6 ns (phgen bench) against 4.5 ns and 1.5 ns.
+  Fix: L = 0.25 um: 190-270 ps steps at tt, AZ 4.56 ns and AMP 1.66 ns at ss_105C_1v70.
+
+## Ladder (adc_ladder)
+- **Tap error at the compare edge 0.72 mV** with 50 ohm units against the plan's 0.1 mV
+  (ladder bench, tt). Cause, read from the tap waveform: the taps are kicked by 29 mV when
+  AZCM falls (the S_cm switches' gate feedthrough reaches the taps through Cin-) and again
+  when AMP rises, and the ladder's slowest mode is about 0.87 ns, not the 0.5 ns estimated.
+  First fix: 25 ohm units (16 strips a unit, 0.4 mW of reference power, which the supply
+  limit does not count): 0.35 mV. Still open, listed in signoff/pending.
+
+## Control logic (adc_ctrl)
+- **Yosys would not run a .ys script with read_slang** (`-c` runs Tcl). Fix: rtl/synth.tcl.
+- **The RTL test hung at time zero**: the encoder added into its output inside the same
+  always_comb, which Icarus re-triggered forever. Fix: a local sum, assigned once.
+- **Mapped outputs 'used but has no driver'**: the kit cells were blackboxes without pin
+  directions. Fix: `read_liberty -lib` before synthesis.
+- **abc picked low-power isolation cells as logic.** Fix: `-dont_use` on lpflow_* and probe_*.
+- **A testbench race stalled the mid-conversion reset loop** (the stimulus read the reference
+  model's slot before it updated). Fix: the model raises an event after each update.
+- **The gate-level test failed at a 2.5 ns period**: the kit's unit-delay models give each
+  flop 1 ns. Fix: the gate-level run uses a 10 ns period; the 2.5 ns period runs at
+  transistor level in the ctrl bench.
+
+## Benches
+- **A bisection ran away** (the offset bench looped without end). Cause: in an ngspice control
+  block a vector first made after a `tran` lives in that analysis's plot and is gone at the
+  next one, so the search bounds vanished. Fix: every vector that outlives an analysis is
+  made in the const plot before the first one, measures are read at once, and every loop is
+  bounded by count.
+- **The whole-ADC transient was too slow for CI** (88 s for 20 ns at tt, about 30 minutes for
+  the staircase). Fix: KLU and a 50 ps step limit (44 s for 20 ns).
