@@ -1,8 +1,9 @@
 adc_preamp bench: gain, input and output coupling, loop gain, output CM, tail current, time constant, noise
-* The preamplifier as one slice sees it in the compare phase: 200 fF MIM input
-* capacitors Cin whose bottom plates take a 2 mV differential step, gates held at
+* The preamplifier as one slice sees it in the compare phase, with the slice's capacitor
+* sizes: 206 fF MIM input capacitors Cin (10 x 10 um) whose bottom plates take a 2 mV
+* differential step, gates held at
 * VCM = 1.1 V through noiseless 1 Gohm resistors (the open S_cm: no DC path, no
-* kT/C here, that is budgeted apart), 100 fF MIM offset capacitors Coos into a 15 fF
+* kT/C here, that is budgeted apart), 132 fF MIM offset capacitors Coos (8 x 8 um) into a 15 fF
 * latch input per side. Estimated wire and switch loads: 4 fF on each gate, 5 fF on
 * each output. Bias from adc_bias with 20 uA into IBIAS.
 * k  = gate step / bottom-plate step (after the output settles, so the Miller charge counts)

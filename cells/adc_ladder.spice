@@ -2,15 +2,17 @@
 * 16 equal res_high_po units from VREFL to VREFH; tap Tk = VREFL + k (VREFH - VREFL)/16.
 * Unit (adc_ladder_unit): sixteen parallel strips, w = 5.73 um, l = 5.77 um, each about
 *   400 ohm at tt (325 ohm/sq body plus one 346 ohm um head a strip), so a unit is about
-*   50 ohm and the ladder about 800 ohm: 0.5 mA from the 0.4 V span (0.2 mW, p_ref).
-* Why 50 ohm: each tap carries Cin- of its slice always and Cin+ in auto-zero (about
-*   6.5 pF over the ladder); the distributed time constant R C / pi^2 is about 0.5 ns, so
-*   the kick of 15 input capacitors returning to their taps at the start of auto-zero
-*   (up to about 0.1 V at a tap) has decayed far below 0.1 mV at the compare edge three
-*   slots later, at 150 MS/s too (the plan, section 4, ladder row). Threshold k is the
-*   tap's value at the compare edge (Cin- makes it follow the tap then).
+*   25 ohm and the ladder about 400 ohm: 1 mA from the 0.4 V span (0.4 mW of reference
+*   power, which the reference sources supply and the supply-power limit does not count).
+* Why 25 ohm: each tap carries Cin- of its slice always and Cin+ in auto-zero. The taps are
+*   kicked when the slices' switches move (through Cin- when AZCM falls and when AMP
+*   rises, a few ns before the compare edge), and the threshold is the tap's value at the
+*   compare edge (Cin- makes it follow the tap then). The ladder bench, with 15 real
+*   slices, gave a worst tap error at the compare edge of 0.72 mV with 50 ohm units and
+*   0.35 mV with 25 ohm at tt; 12.5 ohm gave 0.17 mV at twice the area and power (the
+*   plan's 0.1 mV budget is open: the kick must shrink at its source).
 * Each strip is its own instance, so matched resistors draw their own mismatch; wide,
-*   long strips (33 um2 each, 264 um2 a unit) keep a unit's random error small.
+*   long strips (33 um2 each, 529 um2 a unit) keep a unit's random error small.
 * The body terminal of every strip goes to VSS (the substrate under the poly).
 
 .subckt adc_ladder_unit A B VSS

@@ -2,8 +2,8 @@
 * Ports: VDDA VSS supply; INP INN gates (sit at VCM = 1.1 V, AC-coupled through Cin);
 * OUTP OUTN outputs, OUTP - OUTN = +A (INP - INN) (OUTP is the drain of the INN device);
 * VBN VBNC tail and cascode gates from adc_bias (100 uA tail at tt).
-* Figures from the preamp bench (first cut, signoff sim at the four corners): A 9.1-12.2,
-* A k k2 6.8 (ff_105C_1v90, short of the 7 target) to 10.7 (ss_0C_1v70);
+* Figures from the preamp bench (signoff run, four corners): A 9.1-12.2; A k k2 with the
+* slice's 132 fF Coos 7.07 (ff_105C_1v90, the plan's floor 7) to 11.0 (ss_0C_1v70);
 * output CM 0.68 V (ss_105C_1v70) to 1.08 V (ff_105C_1v90).
 .subckt adc_preamp VDDA VSS INP INN OUTP OUTN VBN VBNC
 * Loads: res_high_po 0.69 um x 36 um, about 17.5 kohm at tt (5.0 kohm of it per 10 um).

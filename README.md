@@ -35,7 +35,35 @@ RST_N parks every slice in auto-zero; DVALID stays low until the first whole con
 
 ## Results
 
-RESULTS_TABLE
+Figures of the sign-off run RUN_NAME. Worst of the four corners (tt_27C_1v80, ss_0C_1v70,
+ss_105C_1v70, ff_105C_1v90) unless a corner is named; transistor schematics with estimated
+wire loads (the drawn, extracted pair is not built yet). Verdict: SIGNOFF OPEN.
+
+| Row (the specification's, Part 2) | Limit | Figure | Status |
+|---|---|---|---|
+| staircase_code_errors, whole ADC, 100 MS/s | 0 | 0 at every corner | met |
+| supply_power, tt, 100 MS/s | <= 7 mW | 5.06 mW (reference 0.40 mW and IBIAS 0.017 mW apart) | met |
+| residual_offset_sigma, 40 fixed-seed samples | <= 2 mV | 1.24 mV (ff_105C_1v90); 0.80-1.03 mV elsewhere | met |
+| decision_time, 1 mV, both histories | <= 2 ns | 0.99 ns (ss_105C_1v70) | met |
+| residual_offset_sigma_stretch | <= 1 mV (stretch) | 1.24 mV (ff_105C_1v90), 1.03 mV (ss_105C_1v70) | open |
+| staircase_150msps | 0 (stretch) | 0 at tt and ff; 11 (ss_0C) and 19 (ss_105C) of 32 | open |
+| inl_p99, dnl_p99, sndr_median, model_threshold_error | 0.4 LSB, 0.5 LSB, 23 dB, 3 mV | model not built | pending |
+
+| The project's own rows | Limit | Figure | Status |
+|---|---|---|---|
+| memory_shift (finding R1) | <= 0.5 mV | 0.21 mV (ss_0C_1v70) | met |
+| reset_first_codes (R4) | 0 | 0 | met |
+| loop_gain A k k2 (R2) | >= 7 | 7.07 (ff_105C_1v90) | met |
+| switch_ron (R6) | <= 1.5 kohm | 1.28 kohm (ss_0C_1v70) | met |
+| phase_order_gap, AZ, S_oos, AMP widths (R8) | 100 ps, 4.5, 2.0, 1.5 ns | 148 ps, 4.84, 2.63, 1.61 ns | met |
+| capture_slack (R5) | >= 0 | 2.09 ns (ss_0C_1v70) | met |
+| latch_decision, 8 mV | <= 1.2 ns | 0.99 ns (ss_0C_1v70) | met |
+| tail_headroom | >= 50 mV | 74 mV (bias bench, first-cut runs) | met |
+| tap_settling (R13) | <= 0.1 mV | 0.49 mV (ss_105C_1v70) | open |
+| ctrl_phases, ctrl_codes (logic at transistor level) | 0 | 0 | met |
+
+Open items and their reasons: `signoff/pending` (printed by `make test`). The review of the
+plan's findings: doc/review.md; design failures: doc/failures.md.
 
 ## Set-up and use
 

@@ -20,9 +20,13 @@ that showed them (`signoff sim signoff/adc.toml BENCH --corner CORNER`).
   runs ngspice with `ngbehavior=hsa`; the tuning decks did not. Fix: the same `.spiceinit`
   settings in any deck run by hand.
 - **.noise gave no data** after a `save` of a few vectors. Fix: `save all` before .noise.
-- **Open: A k k2 = 6.78 at ff_105C_1v90** against the plan's 7 (preamp bench). The poly load's
-  spread over corners sets it; RL's ceiling at ss_105C_1v70 already puts the output common
-  mode at 0.68 V. Listed in signoff/pending.
+- **A k k2 = 6.78 at ff_105C_1v90** against the plan's 7 (preamp bench). Cause: the poly
+  load's spread over corners; RL's ceiling at ss_105C_1v70 already puts the output common
+  mode at 0.68 V. Attempts: RL to l = 38 um gave 6.99 with the output CM at 0.63 V at
+  ss_105C_1v70; a wider pair with more neutralisation gave 6.88 with k above 1 at ss_0C.
+  Fix: Coos from 7 x 7 um to 8 x 8 um (132 fF), k2 from 0.855 to 0.885: 7.07 at
+  ff_105C_1v90; RL Coos grows to 2.4 ns at ss_0C_1v70, and the memory bench still gives at
+  most 0.21 mV of threshold shift (against 0.5 mV).
 
 ## Latch (adc_latch)
 - **Upper latch stuck in reset.** With a regular-Vt PMOS cross pair as the only load and a
@@ -41,20 +45,26 @@ that showed them (`signoff sim signoff/adc.toml BENCH --corner CORNER`).
   imbalance arrived. Fix: the foot closes one slow inverter after LAT (shift 3.4-4.1 mV), and
   the lower pair is 2/0.3.
 - **Open: 66.6 uA at tt** against the plan's 60 uA (latch bench): the 30 uA tail plus the
-  loser's load current while LAT is high.
+  loser's load current while LAT is high. The whole ADC stays at 5.06 mW at tt against the
+  7 mW limit (adc bench), so this is left for now.
 
 ## Phase generator (adc_phgen)
 - **Unit delay four times too long.** The first delay unit, four inverters at L = 0.5 um, gave
   600-750 ps steps at tt: AZ 4.17 ns and AMP 0.6 ns (phgen bench) against 4.5 ns and 1.5 ns.
   Fix: L = 0.25 um: 190-270 ps steps at tt, AZ 4.56 ns and AMP 1.66 ns at ss_105C_1v70.
+- **Auto-zero 7 ps short at ss_0C_1v70** (4.49 ns against 4.5 ns): AZCM waited one unit delay
+  at its rise. Cause: the first cut made every switch wait for AMP to open, though only
+  S_tap shares a node with S_amp. Fix: AZCM rises with AZR (4.84 ns at ss_0C_1v70).
 
 ## Ladder (adc_ladder)
 - **Tap error at the compare edge 0.72 mV** with 50 ohm units against the plan's 0.1 mV
   (ladder bench, tt). Cause, read from the tap waveform: the taps are kicked by 29 mV when
   AZCM falls (the S_cm switches' gate feedthrough reaches the taps through Cin-) and again
   when AMP rises, and the ladder's slowest mode is about 0.87 ns, not the 0.5 ns estimated.
-  First fix: 25 ohm units (16 strips a unit, 0.4 mW of reference power, which the supply
-  limit does not count): 0.35 mV. Still open, listed in signoff/pending.
+  Attempt 1: 25 ohm units (16 strips a unit, 0.4 mW of reference power, which the supply
+  limit does not count): 0.35 mV at tt, kept. Attempt 2: 12.5 ohm units: 0.17 mV at tt and
+  0.24 mV at ss_105C_1v70, at twice the area and power, not kept. Still open, listed in
+  signoff/pending: the kick must shrink at its source.
 
 ## Control logic (adc_ctrl)
 - **Yosys would not run a .ys script with read_slang** (`-c` runs Tcl). Fix: rtl/synth.tcl.
@@ -77,3 +87,6 @@ that showed them (`signoff sim signoff/adc.toml BENCH --corner CORNER`).
   bounded by count.
 - **The whole-ADC transient was too slow for CI** (88 s for 20 ns at tt, about 30 minutes for
   the staircase). Fix: KLU and a 50 ps step limit (44 s for 20 ns).
+- **A decision read as 'no decision'** at ss_0C_1v70 (decision and memory benches): D at
+  -3.5e-7 V, zero with numerical noise, tripped a guard `dm lt 0` meant to catch a failed
+  measure. Fix: the guard's sentinel is -1 and the test `dm lt -0.5`.
