@@ -35,7 +35,8 @@ RST_N parks every slice in auto-zero; DVALID stays low until the first whole con
 
 ## Results
 
-Figures of the sign-off run RUN_NAME. Worst of the four corners (tt_27C_1v80, ss_0C_1v70,
+Figures of the sign-off run that `.ci/run` made on a clean clone of commit 0723bf9 on
+2026-12-24 (`signoff run signoff/adc.toml -j 8`; the whole CI took 1033 s on 8 cores). Worst of the four corners (tt_27C_1v80, ss_0C_1v70,
 ss_105C_1v70, ff_105C_1v90) unless a corner is named; transistor schematics with estimated
 wire loads (the drawn, extracted pair is not built yet). Verdict: SIGNOFF OPEN.
 
@@ -58,7 +59,7 @@ wire loads (the drawn, extracted pair is not built yet). Verdict: SIGNOFF OPEN.
 | phase_order_gap, AZ, S_oos, AMP widths (R8) | 100 ps, 4.5, 2.0, 1.5 ns | 148 ps, 4.84, 2.63, 1.61 ns | met |
 | capture_slack (R5) | >= 0 | 2.09 ns (ss_0C_1v70) | met |
 | latch_decision, 8 mV | <= 1.2 ns | 0.99 ns (ss_0C_1v70) | met |
-| tail_headroom | >= 50 mV | 74 mV (bias bench, first-cut runs) | met |
+| tail_headroom | >= 50 mV | 73.6 mV (ss_105C_1v70) | met |
 | tap_settling (R13) | <= 0.1 mV | 0.49 mV (ss_105C_1v70) | open |
 | ctrl_phases, ctrl_codes (logic at transistor level) | 0 | 0 | met |
 

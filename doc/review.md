@@ -5,6 +5,8 @@ One line for each finding R1-R13 of the design review of the plan (shared design
 that made it, and its status. "Run A" is `signoff run signoff/adc.toml -j 8` at commit
 8782b23 on 2026-12-24 (16.4 minutes on 8 cores, 122 CPU-minutes, verdict SIGNOFF OPEN);
 every figure below is the worst of its four corners in that run unless a corner is named.
+The CI run of commit 0723bf9 (`.ci/run` on a clean clone, 1033 s) gave the same figures
+for every row, item by item.
 The second review's cases are in doc/design_review.rst.
 
 | Finding | Covered by | Figure (run A) | Status |
