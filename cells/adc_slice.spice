@@ -16,29 +16,24 @@
 *     with the latch's 14 fF input, so A k k2 >= 7 there (preamp bench: 7.07; 6.83 with
 *     7 x 7 um). RL Coos is 1.5-2.4 ns; slot 2 only stores the small change since the last
 *     auto-zero, the preamp having recovered in slot 1 (memory bench).
-* Switches (adc_tgate, lvt pair): six a slice: S_tap, S_amp on the Cin+ bottom plate, S_cm+
-* and S_cm- at the gates, S_oos+ and S_oos- at the latch-side plates.
-* Estimated wire loads (until the layout gives them): 3 fF on each gate and latch input,
-* 5 fF on each preamp output and on the Cin+ bottom plate.
+* Switches: six a slice. S_tap and S_amp on the Cin+ bottom plate pass 0.7-1.1 V: adc_tgate
+* (lvt pair). S_cm+ and S_cm- at the gates and S_oos+ and S_oos- at the latch-side plates
+* only ever pass VCM = 1.1 V: adc_pswitch (lvt PMOS alone, no dummy).
+* Devices only, so that the drawn pair passes LVS: the estimated wire loads that schematic
+* benches need are in cells/adc_wires.spice (schematic only).
+* Named inner nets (probed by the benches and loaded by the wire estimates): bp (Cin+
+* bottom plate), gp gn (preamp gates), outp outn (preamp outputs), lp ln (latch inputs).
 .subckt adc_slice VDDA VSS VIN TAP VCM VBN VBNC VBL AZCM AZOOS AZTAP AMP LAT D
 XStap TAP bp AZTAP VDDA VSS adc_tgate
 XSamp VIN bp AMP   VDDA VSS adc_tgate
 XCinp gp bp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCinn gn TAP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XScmp gp VCM AZCM VDDA VSS adc_tgate
-XScmn gn VCM AZCM VDDA VSS adc_tgate
+XScmp gp VCM AZCM VDDA VSS adc_pswitch
+XScmn gn VCM AZCM VDDA VSS adc_pswitch
 XPRE VDDA VSS gp gn outp outn VBN VBNC adc_preamp
 XCop lp outp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCon ln outn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XSoosp lp VCM AZOOS VDDA VSS adc_tgate
-XSoosn ln VCM AZOOS VDDA VSS adc_tgate
+XSoosp lp VCM AZOOS VDDA VSS adc_pswitch
+XSoosn ln VCM AZOOS VDDA VSS adc_pswitch
 XLAT VDDA VSS lp ln LAT VBL D adc_latch
-* estimated wire loads
-Cwgp gp VSS 3f
-Cwgn gn VSS 3f
-Cwlp lp VSS 3f
-Cwln ln VSS 3f
-Cwop outp VSS 5f
-Cwon outn VSS 5f
-Cwbp bp VSS 5f
 .ends adc_slice
