@@ -1,14 +1,18 @@
 ctrl bench: adc_ctrl (synthesised kit cells) at transistor level, 100 MS/s
-* The conversion-control logic of the plan (sections 2-3) from its generated netlist.
+* The conversion-control logic of the plan (sections 2-3, revised timing) from its
+* generated netlist. Slots: 0 compare (LATR rises at CLK's fall in the slot), 1 auto-zero
+* (LATR falls at CLK's fall), 2 auto-zero with offset storage, 3 amplify.
 * CLK 400 MHz (2.5 ns, 50% duty, 50 ps edges); RST_N low for the first two CLK periods;
 * d[15:1] from PWL sources, one thermometer code a conversion, changed 0.5 ns after the
-* compare edge (start of slot 0) as the slices' SR latches would; 10 fF on every output.
+* compare edge (CLK's fall in slot 0) as the slices' SR latches would; 10 fF on every
+* output. The sign-off command supplies the models and the kit's standard cells.
 * Figures:
-*   phase_errors  wrong phase levels (azr, oosr, ampr, latr at VDD/2) sampled mid-slot in
-*                 every slot from t = 0 to 8 conversions after release (36 slots), plus
-*                 the times ampr and azr are both above VDD/2 (overlap events, any instant)
+*   phase_errors  wrong levels of azr, oosr, ampr, latr and park (at VDD/2), sampled 0.1 ns
+*                 before each CLK edge, in both halves of every slot from t = 0 to 8
+*                 conversions after release (73 samples), plus the times ampr and azr are
+*                 both above VDD/2 (overlap events, any instant)
 *   code_errors   dout at the middle of each expected dvalid pulse against the code
-*                 decided at the compare edge 3 CLK periods earlier (the RTL's latency),
+*                 decided at the compare edge 2.5 CLK periods earlier (the RTL's latency),
 *                 7 conversions
 *   dvalid_pulses rises of dvalid through VDD/2 over the whole run (7 expected)
 *   p_ctrl_uw     mean VDDD power over 8 whole conversions after release
@@ -17,36 +21,41 @@ ctrl bench: adc_ctrl (synthesised kit cells) at transistor level, 100 MS/s
 *   ovl_ps        total time ampr and azr are both above VDD/2
 *   gap_min_ps    smallest gap between one of ampr, azr falling and the other rising
 *                 through VDD/2 at the handovers (negative: overlap)
+*   lat_dly_ps    largest delay from CLK's fall to a LATR edge (50% to 50%), 7 rises and
+*                 7 falls
+*   amp_lat_ns    least time from AMPR's rise to LATR's rise (AMP before the compare edge)
+*   park_dly_ps   CLK's rise that enters slot 1 after release to PARK's fall
 .include cells/adc_ctrl.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
-* Supplies and clock. CLK edge m (50% point) at 1.275 ns + m * 2.5 ns.
+* Supplies and clock. CLK rise m (50% point) at 1.275 ns + m * 2.5 ns, fall m at
+* 2.525 ns + m * 2.5 ns.
 Vdd vddd 0 {vdd}
 Vclk clk 0 pulse(0 {vdd} 1.25n 50p 50p 1.2n 2.5n)
-* Release at 5 ns, between edges 1 and 2: the synchroniser passes it at edge 3 and
-* edge 4 (11.25 ns) enters slot 1; slot 0 starts at edges 7, 11, 15, ...
+* Release at 5 ns, between rises 1 and 2: the synchroniser passes it at rise 3 and
+* rise 4 (11.275 ns) enters slot 1 and clears PARK; slot 0 starts at rises 7, 11, 15, ...
+* and the compare edges are the falls 7, 11, 15, ... (20.025 ns + 10 ns j).
 Vrst rst_n 0 pwl(0 0 5n 0 5.05n {vdd})
 
 * Thermometer codes: 5 before the first compare edge (a stale decision from before
-* reset), then 10, 15, 0, 10, 15, 0, ... from 0.5 ns after each compare edge (edges
-* 7, 11, ...: 18.75 ns + 10 ns j). dn1 drives D1-D5 (ones in codes 5, 10, 15), dn2 D6-D10
-* (codes 10, 15), dn3 D11-D15 (code 15).
-Vg1 dn1 0 pwl(0 {vdd} 39.25n {vdd} 39.30n 0 49.25n 0 49.30n {vdd}
-+ 69.25n {vdd} 69.30n 0 79.25n 0 79.30n {vdd})
-Vg2 dn2 0 pwl(0 0 19.25n 0 19.30n {vdd} 39.25n {vdd} 39.30n 0 49.25n 0 49.30n {vdd}
-+ 69.25n {vdd} 69.30n 0 79.25n 0 79.30n {vdd})
-Vg3 dn3 0 pwl(0 0 29.25n 0 29.30n {vdd} 39.25n {vdd} 39.30n 0
-+ 59.25n 0 59.30n {vdd} 69.25n {vdd} 69.30n 0 89.25n 0 89.30n {vdd})
+* reset), then 10, 15, 0, 10, 15, 0, ... from 0.5 ns after each compare edge (20.5 ns +
+* 10 ns j). dn1 drives D1-D5 (ones in codes 5, 10, 15), dn2 D6-D10 (codes 10, 15), dn3
+* D11-D15 (code 15).
+Vg1 dn1 0 pwl(0 {vdd} 40.50n {vdd} 40.55n 0 50.50n 0 50.55n {vdd}
++ 70.50n {vdd} 70.55n 0 80.50n 0 80.55n {vdd})
+Vg2 dn2 0 pwl(0 0 20.50n 0 20.55n {vdd} 40.50n {vdd} 40.55n 0 50.50n 0 50.55n {vdd}
++ 70.50n {vdd} 70.55n 0 80.50n 0 80.55n {vdd})
+Vg3 dn3 0 pwl(0 0 30.50n 0 30.55n {vdd} 40.50n {vdd} 40.55n 0
++ 60.50n 0 60.55n {vdd} 70.50n {vdd} 70.55n 0 90.50n 0 90.55n {vdd})
 
 Xdut vddd 0 clk rst_n dn1 dn1 dn1 dn1 dn1 dn2 dn2 dn2 dn2 dn2 dn3 dn3 dn3 dn3 dn3
-+ azr oosr ampr latr dout0 dout1 dout2 dout3 dvalid adc_ctrl
++ azr oosr ampr latr park dout0 dout1 dout2 dout3 dvalid adc_ctrl
 
 * Light loads: the phase generator's inputs and the output port.
 Cazr azr 0 10f
 Coosr oosr 0 10f
 Campr ampr 0 10f
 Clatr latr 0 10f
+Cpark park 0 10f
 Cd0 dout0 0 10f
 Cd1 dout1 0 10f
 Cd2 dout2 0 10f
@@ -54,7 +63,7 @@ Cd3 dout3 0 10f
 Cdv dvalid 0 10f
 
 .control
-save v(vddd) v(clk) v(azr) v(oosr) v(ampr) v(latr) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) i(vdd) i(vclk)
+save v(vddd) v(clk) v(azr) v(oosr) v(ampr) v(latr) v(park) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) i(vdd) i(vclk)
 tran 5p 92.5n 0 20p
 * Everything below reads a copy on a uniform 5 ps grid (linearize), by index, so no
 * measure can fail and none prints. Comparisons are written gt, lt, eq, ne, le: '>' on a
@@ -65,25 +74,38 @@ let npt = length(time)
 let vdd_v = v(vddd)[0]
 let vh = vdd_v / 2
 
-* -- phases, sampled mid-slot (1.25 ns after CLK edge m at 1.275 ns + 2.5 ns m).
-* The slot after edge m is the reset park for m <= 3, else (m - 3) mod 4.
+* -- phases, sampled 0.1 ns before each CLK edge: late in the high half of the slot after
+* rise m (h = 0, at 2.425 ns + 2.5 ns m) and late in its low half (h = 1, at 3.675 ns +
+* 2.5 ns m); m = -1 is the low half before the first rise. The slot after rise m is the
+* park for m <= 3, else (m - 3) mod 4. LATR is high in the low half of slot 0 and the high
+* half of slot 1, except the first slot 1 after release (no compare edge before it).
 let perr = 0
-let m = 0
+let m = -1
 while m le 35
-  let k = floor((2.525n + 2.5n * m) / tstep + 0.5)
-  let e_az = 1
-  let e_oo = 1
-  let e_am = 0
-  let e_la = 0
-  if m gt 3
-    let s = m - 3 - 4 * floor((m - 3) / 4)
-    let e_az = (s eq 1) or (s eq 2)
-    let e_oo = s eq 2
-    let e_am = (s eq 3) or (s eq 0)
-    let e_la = s eq 0
+  let h = 0
+  if m lt 0
+    let h = 1
   end
-  let perr = perr + ((v(azr)[k] gt vh) ne e_az) + ((v(oosr)[k] gt vh) ne e_oo)
-  let perr = perr + ((v(ampr)[k] gt vh) ne e_am) + ((v(latr)[k] gt vh) ne e_la)
+  while h le 1
+    let k = floor((2.425n + 2.5n * m + 1.25n * h) / tstep + 0.5)
+    let e_az = 1
+    let e_oo = 0
+    let e_am = 0
+    let e_la = 0
+    let e_pk = 1
+    if m gt 3
+      let s = m - 3 - 4 * floor((m - 3) / 4)
+      let e_az = (s eq 1) or (s eq 2)
+      let e_oo = s eq 2
+      let e_am = (s eq 3) or (s eq 0)
+      let e_la = ((h eq 0) and (s eq 1) and (m gt 4)) or ((h eq 1) and (s eq 0))
+      let e_pk = 0
+    end
+    let perr = perr + ((v(azr)[k] gt vh) ne e_az) + ((v(oosr)[k] gt vh) ne e_oo)
+    let perr = perr + ((v(ampr)[k] gt vh) ne e_am) + ((v(latr)[k] gt vh) ne e_la)
+    let perr = perr + ((v(park)[k] gt vh) ne e_pk)
+    let h = h + 1
+  end
   let m = m + 1
 end
 
@@ -120,12 +142,55 @@ while m le 34
   let m = m + 2
 end
 
+* -- LATR's edges against CLK's falls 7, 8, 11, 12, ... (rise at a fall in slot 0, fall
+* at the next fall, in slot 1), and AMPR's rise (rise 6, 10, ...) to LATR's rise. In a 1 ns
+* window from 0.2 ns before the CLK edge, a rising line crosses VDD/2 after its samples
+* below, a falling line after its samples above.
+let lat_dly_ps = -1e6
+let amp_lat_ns = 1e6
+let j = 0
+while j le 6
+  let tf = 2.525n + 2.5n * (7 + 4 * j)
+  let i0 = floor((tf - 0.2n) / tstep)
+  let i1 = i0 + floor(1n / tstep)
+  let w = v(latr)[i0,i1]
+  let nw = length(w)
+  let t_lr = i0 * tstep + (nw - mean(w gt vh) * nw) * tstep
+  let dly = (t_lr - tf) * 1e12
+  if dly gt lat_dly_ps
+    let lat_dly_ps = dly
+  end
+  let i0 = floor((tf + 2.5n - 0.2n) / tstep)
+  let i1 = i0 + floor(1n / tstep)
+  let w = v(latr)[i0,i1]
+  let dly = (i0 * tstep + mean(w gt vh) * nw * tstep - tf - 2.5n) * 1e12
+  if dly gt lat_dly_ps
+    let lat_dly_ps = dly
+  end
+  let tr = 1.275n + 2.5n * (6 + 4 * j)
+  let i0 = floor((tr - 0.2n) / tstep)
+  let i1 = i0 + floor(1n / tstep)
+  let w = v(ampr)[i0,i1]
+  let t_ar = i0 * tstep + (nw - mean(w gt vh) * nw) * tstep
+  if (t_lr - t_ar) * 1e9 lt amp_lat_ns
+    let amp_lat_ns = (t_lr - t_ar) * 1e9
+  end
+  let j = j + 1
+end
+
+* -- PARK's fall after rise 4 (11.275 ns), the edge that enters slot 1.
+let i0 = floor((11.275n - 0.2n) / tstep)
+let i1 = i0 + floor(1n / tstep)
+let w = v(park)[i0,i1]
+let nw = length(w)
+let park_dly_ps = (i0 * tstep + mean(w gt vh) * nw * tstep - 11.275n) * 1e12
+
 * -- dvalid rises through VDD/2 over the whole run.
 let dv = v(dvalid) gt vh
 let ddv = deriv(dv) * tstep
 let dvalid_pulses = floor(mean((ddv gt 0) * ddv) * npt + 0.5)
 
-* -- codes: the expected dvalid pulses follow edges 10, 14, ... (26.275 ns + 10 ns j),
+* -- codes: the expected dvalid pulses follow rises 10, 14, ... (26.275 ns + 10 ns j),
 * sampled 1.25 ns later; conversion j carries code 10, 15, 0 for j mod 3 = 0, 1, 2.
 let cerr = 0
 let j = 0
@@ -160,5 +225,8 @@ echo "p_clkpin_uw = $&p_clkpin_uw"
 echo "c_clk_ff = $&c_clk_ff"
 echo "ovl_ps = $&ovl_ps"
 echo "gap_min_ps = $&gap_min_ps"
+echo "lat_dly_ps = $&lat_dly_ps"
+echo "amp_lat_ns = $&amp_lat_ns"
+echo "park_dly_ps = $&park_dly_ps"
 .endc
 .end

@@ -1,10 +1,15 @@
-offset bench: residual input offset of one slice after auto-zero
-* The specification, Part 3: V_th - V_tap with the tap at 0.9 V, V_th the DC input at which
-* the decision flips, by bisection to 0.05 mV or finer, with at least two full conversions
-* after each change of the input (each trial starts from a settled auto-zero at the new
-* input and the third decision is judged, the two before it being whole conversions).
-* Prints vos_mv with its sign. Under mismatch each sample is one slice.
-.include benches/inc/slice_fixture.sp
+offset bench: residual input offset of both slices of the pair after auto-zero
+* The specification, Part 3: V_th - V_tap with the tap held at 0.9 V, V_th the DC input at
+* which the slice's decision flips, by bisection to 0.05 mV or finer, with at least two
+* full conversions after each change of the input: each trial is a new transient from the
+* park with the new input (conversions 0 and 1 after the release both see it) and the
+* decision of conversion 1 is judged at its capture edge (start of its slot 2).
+* The bracket is +/-10 mV (+/-30 mV if the decision does not flip inside it), halved to
+* 0.04 mV or less (nine steps). Slice A is searched with TA at 0.9 V (TL 0.875, TB 0.925 V), then slice B with TB at
+* 0.9 V (TA 0.875, TL 0.85 V), in one run, so under mismatch both slices of one sample are
+* measured. Prints vos_mv (slice A, the specification's figure) and vos_b_mv (slice B),
+* each with its sign.
+.include benches/inc/pair_fixture.sp
 Vin vin_src 0 dc 0.9
 
 .control
@@ -13,56 +18,96 @@ Vin vin_src 0 dc 0.9
 * next); measures are read at once, in their own plot. Every loop is bounded by count.
 setplot const
 let half = 0.5*vddv
-let vtap = 0.9
-let lo = -0.03
-let hi = 0.03
+let lo = 0
+let hi = 0
 let mid = 0
 let vv = 0
 let n = 0
 let dm = -1
 let ok = 1
-let tj = tlat0 + 2*per + ts
+let vos = 0
+let vos_a = 0
+let vos_b = 0
+let tj = t1 + 2*per + ts
 let tstop = tj + 0.1n
-* both ends must decide as expected, else the search is void
-alter vin dc = 0.87
-tran 20p $&tstop
-meas tran d_lo find v(d) at=$&tj
-if d_lo ge half
+let w = 0
+let tries = 0
+let k = 0
+foreach s a b
+  let k = k + 1
+  if k eq 1
+    alter vtl dc = 0.875
+    alter vta dc = 0.9
+    alter vtb dc = 0.925
+  else
+    alter vtl dc = 0.85
+    alter vta dc = 0.875
+    alter vtb dc = 0.9
+  end
+  * the bracket: +/-10 mV (about ten sigma), widened once to +/-30 mV if the decision does
+  * not flip inside it; both ends must decide as expected, else the search is void
   let ok = 0
-end
-alter vin dc = 0.93
-tran 20p $&tstop
-meas tran d_hi find v(d) at=$&tj
-if d_hi le half
-  let ok = 0
-end
-if ok lt 1
-  echo "offset: the decision does not flip between -30 mV and +30 mV"
-  quit 1
-end
-while ((hi - lo) gt 0.04e-3) and (n lt 16)
-  let mid = 0.5*(lo + hi)
-  let vv = vtap + mid
-  alter vin dc = $&vv
-  tran 20p $&tstop
-  meas tran dm find v(d) at=$&tj
-  if dm lt -0.5
-    echo "offset: no decision read at trial $&n"
+  let w = 0.01
+  let tries = 0
+  while (ok lt 1) and (tries lt 2)
+    let ok = 1
+    let vv = 0.9 - w
+    alter vin dc = $&vv
+    tran 50p $&tstop
+    meas tran d_lo find v(d$s) at=$&tj
+    if d_lo ge half
+      let ok = 0
+    end
+    let vv = 0.9 + w
+    alter vin dc = $&vv
+    tran 50p $&tstop
+    meas tran d_hi find v(d$s) at=$&tj
+    if d_hi le half
+      let ok = 0
+    end
+    if ok lt 1
+      let w = 0.03
+    end
+    let tries = tries + 1
+  end
+  if ok lt 1
+    echo "offset: slice $s does not flip between -30 mV and +30 mV"
     quit 1
   end
-  if dm gt half
-    let hi = mid
-  else
-    let lo = mid
+  let lo = -w
+  let hi = w
+  let n = 0
+  while ((hi - lo) gt 0.04e-3) and (n lt 16)
+    let mid = 0.5*(lo + hi)
+    let vv = 0.9 + mid
+    alter vin dc = $&vv
+    tran 50p $&tstop
+    let dm = -1
+    meas tran dm find v(d$s) at=$&tj
+    if dm lt -0.5
+      echo "offset: no decision read at trial $&n of slice $s"
+      quit 1
+    end
+    if dm gt half
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let n = n + 1
   end
-  let n = n + 1
+  if (hi - lo) gt 0.05e-3
+    echo "offset: the bisection of slice $s did not reach 0.05 mV"
+    quit 1
+  end
+  let vos = 1e3*0.5*(lo + hi)
+  if k eq 1
+    let vos_a = vos
+  else
+    let vos_b = vos
+  end
 end
-if (hi - lo) gt 0.05e-3
-  echo "offset: the bisection did not reach 0.05 mV"
-  quit 1
-end
-let vos_mv = 1e3*0.5*(lo + hi)
-echo "vos_mv = $&vos_mv"
+echo "vos_mv = $&vos_a"
+echo "vos_b_mv = $&vos_b"
 echo "bisection_steps = $&n"
 .endc
 .end

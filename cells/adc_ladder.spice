@@ -1,6 +1,6 @@
 * adc_ladder: reference ladder of the 4-bit flash ADC.
 * 16 equal res_high_po units from VREFL to VREFH; tap Tk = VREFL + k (VREFH - VREFL)/16.
-* Unit (adc_ladder_unit): sixteen parallel strips, w = 5.73 um, l = 5.77 um, each about
+* Unit (adc_ladder_unit, its own leaf cell, also drawn in the pair): sixteen parallel strips, w = 5.73 um, l = 5.77 um, each about
 *   400 ohm at tt (325 ohm/sq body plus one 346 ohm um head a strip), so a unit is about
 *   25 ohm and the ladder about 400 ohm: 1 mA from the 0.4 V span (0.4 mW of reference
 *   power, which the reference sources supply and the supply-power limit does not count).
@@ -15,24 +15,6 @@
 *   long strips (33 um2 each, 529 um2 a unit) keep a unit's random error small.
 * The body terminal of every strip goes to VSS (the substrate under the poly).
 
-.subckt adc_ladder_unit A B VSS
-XR0 A B VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
-XR1 A B VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
-XR2 A B VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
-XR3 A B VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
-XR4 A B VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
-XR5 A B VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
-XR6 A B VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
-XR7 A B VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
-XR8 A B VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
-XR9 A B VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
-XR10 A B VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
-XR11 A B VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
-XR12 A B VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
-XR13 A B VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
-XR14 A B VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
-XR15 A B VSS sky130_fd_pr__res_high_po w=5.73 l=5.77
-.ends adc_ladder_unit
 
 .subckt adc_ladder VREFL T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 VREFH VSS
 XU1  VREFL T1  VSS adc_ladder_unit

@@ -24,7 +24,7 @@ PORTS = (
     [("VDDD", None), ("VSS", None), ("CLK", ("clk", None)), ("RST_N", ("rst_n", None))]
     + [(f"D{k}", ("d", k)) for k in range(1, 16)]
     + [("AZR", ("azr", None)), ("OOSR", ("oosr", None)), ("AMPR", ("ampr", None)),
-       ("LATR", ("latr", None))]
+       ("LATR", ("latr", None)), ("PARK", ("park", None))]
     + [(f"DOUT{k}", ("dout", k)) for k in range(4)]
     + [("DVALID", ("dvalid", None))]
 )

@@ -37,19 +37,21 @@ def _convert(tmp_path, verilog_text):
 
 
 def test_generator_refuses_an_unknown_cell(tmp_path):
-    text = ("module adc_ctrl(clk, rst_n, d, azr, oosr, ampr, latr, dout, dvalid);\n"
+    text = ("module adc_ctrl(clk, rst_n, d, azr, oosr, ampr, latr, park, dout, dvalid);\n"
             "input clk; input rst_n; input [15:1] d; output azr; output oosr; output ampr;\n"
-            "output latr; output [3:0] dout; output dvalid;\n"
+            "output latr; output park; output [3:0] dout; output dvalid;\n"
             "nokit_cell_1 u0 (.A(clk), .Y(azr));\nendmodule\n")
     run, out = _convert(tmp_path, text)
     assert run.returncode != 0
+    assert "unknown cell nokit_cell_1" in run.stderr, run.stderr
     assert not out.exists()
 
 
 def test_generator_refuses_a_truncated_netlist(tmp_path):
-    text = ("module adc_ctrl(clk, rst_n, d, azr, oosr, ampr, latr, dout, dvalid);\n"
+    text = ("module adc_ctrl(clk, rst_n, d, azr, oosr, ampr, latr, park, dout, dvalid);\n"
             "input clk; input rst_n; input [15:1] d; output azr;\n"
             "sky130_fd_sc_hd__inv_1 u0 (.A(clk), .Y(")
     run, out = _convert(tmp_path, text)
     assert run.returncode != 0
+    assert "unexpected end of the Verilog" in run.stderr, run.stderr
     assert not out.exists()
