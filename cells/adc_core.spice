@@ -1,20 +1,13 @@
 * adc_core: the analog core of the flash ADC (a level): ladder, bias, phase generator and
 * 15 slices. Slice k compares VIN with tap Tk and gives Dk (1 when VIN is above Tk).
-* The phase lines and the bias lines each carry an estimated 0.1 pF of wire (about 500 um
-* over 15 slice pitches) until the layout gives them.
-.subckt adc_core VDDA VDDD VSS VIN VREFH VREFL VCM IBIAS AZR OOSR AMPR LATR
+* PARK (from the control logic, high while the reset is held) puts every slice in the park
+* through adc_phgen, with or without a clock. Devices and leaf cells only: the estimated
+* wire loads of schematic benches are in cells/adc_wires.spice (adc_core_est).
+.subckt adc_core VDDA VDDD VSS VIN VREFH VREFL VCM IBIAS AZR OOSR AMPR LATR PARK
 + D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 XLAD VREFL t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 VREFH VSS adc_ladder
 XBIAS VDDA VSS IBIAS vbn vbnc vbl adc_bias
-XPH VDDD VSS AZR OOSR AMPR LATR azcm azoos aztap amp lat adc_phgen
-Cw1 azcm VSS 100f
-Cw2 azoos VSS 100f
-Cw3 aztap VSS 100f
-Cw4 amp VSS 100f
-Cw5 lat VSS 100f
-Cw6 vbn VSS 100f
-Cw7 vbnc VSS 100f
-Cw8 vbl VSS 100f
+XPH VDDD VSS AZR OOSR AMPR LATR PARK azcm azoos aztap amp lat adc_phgen
 XS1  VDDA VSS VIN t1  VCM vbn vbnc vbl azcm azoos aztap amp lat D1  adc_slice
 XS2  VDDA VSS VIN t2  VCM vbn vbnc vbl azcm azoos aztap amp lat D2  adc_slice
 XS3  VDDA VSS VIN t3  VCM vbn vbnc vbl azcm azoos aztap amp lat D3  adc_slice

@@ -39,19 +39,27 @@ set Ws 51                         ;# slice width; slice B is mirrored about x = 
 
 # ---- drawing helpers ----------------------------------------------------------------
 proc g5 {v} { return [expr {round($v * 200.0) / 200.0}] }
+set dry 0
 proc rect {layer x1 y1 x2 y2} {
+    if {$::dry} return
     if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
     if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
     box values [g5 $x1]um [g5 $y1]um [g5 $x2]um [g5 $y2]um
     paint $layer
 }
-proc sq {layer x y s} { set h [expr {$s / 2.0}]; rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
-array set VS {mcon 0.17 via1 0.26 via2 0.34 via3 0.34}
+proc sq {layer x y s {t {}}} {
+    if {$t eq {}} {set t $s}
+    rect $layer [expr {$x-$s/2.0}] [expr {$y-$t/2.0}] [expr {$x+$s/2.0}] [expr {$y+$t/2.0}]
+}
+# via sizes: the cut plus its enclosure, longer in y where a rule asks more on one side
+array set VS {via1 {0.26 0.32} via2 {0.34 0.40} via3 {0.34 0.40}}
+proc via {v x y} { global VS; sq $v $x $y {*}$VS($v) }
 # vias from metal level a to b (1 = metal1 ... 4 = metal4) at one point
 proc stack {x y a b} {
     global VS
     set names {{} via1 via2 via3}
-    for {set k $a} {$k < $b} {incr k} { set v [lindex $names $k]; sq $v $x $y $VS($v) }
+    for {set k $a} {$k < $b} {incr k} { via [lindex $names $k] $x $y }
+    if {$a < 3 && $b > 3} { sq m3 $x $y 0.4 0.7 }
 }
 proc vwire {layer x y1 y2 w} { rect $layer [expr {$x-$w/2.0}] $y1 [expr {$x+$w/2.0}] $y2 }
 proc hwire {layer y x1 x2 w} { rect $layer $x1 [expr {$y-$w/2.0}] $x2 [expr {$y+$w/2.0}] }
@@ -59,6 +67,7 @@ proc hwire {layer y x1 x2 w} { rect $layer $x1 [expr {$y-$w/2.0}] $x2 [expr {$y+
 # one cell a device size, drawn by the kit's generator at its origin
 proc devcell {kind params} {
     global cur
+    if {$::dry} return
     set name "[string map {sky130_fd_pr__ {}} $kind]"
     foreach {k v} $params { append name "_$k[string map {. p - m} $v]" }
     if {[cellname list exists $name] == 0 || [cellname list exists $name] == ""} {
@@ -71,7 +80,7 @@ proc devcell {kind params} {
     }
     return $name
 }
-proc place {cell x y} { getcell $cell child 0 0 parent [g5 $x]um [g5 $y]um }
+proc place {cell x y} { if {$::dry} return; getcell $cell child 0 0 parent [g5 $x]um [g5 $y]um }
 
 # ---- pins and channels ---------------------------------------------------------------
 # A pin: {net x y kind}; kind m1 (a gate pad), m2 (a source/drain via or resistor head),
@@ -81,7 +90,8 @@ proc pin {ch net x y kind} {
     global pins
     dict lappend pins $ch [list $net $x $y $kind]
 }
-set globals {VIN VCM VBN VBNC VBL AZCM AZOOS AZTAP AMP LAT TAP D}
+set globals {VIN VCM VBN VBNC VBL AZCM AZOOS AZTAP AMP LAT}
+set edgenets {TAP D}   ;# per slice: their first track runs to the slice's outer edge
 
 # MOS geometry of the kit's generator: finger pitch, half ring size
 proc mosgeo {type w l nf} {
@@ -139,13 +149,13 @@ proc mosrow {ch rail yrail segs} {
                 set sx [expr {$xc + ($j - $nf / 2.0) * $dx}]
                 set net [lindex $diffs $j]
                 if {[string match *!r $net]} {
-                    set sy [expr {$yc - $sgn * ($w / 2.0 - 0.13)}]
-                    sq via1 $sx $sy 0.26
+                    set sy [expr {$yc - $sgn * ($w / 2.0 - 0.16)}]
+                    via via1 $sx $sy
                     vwire m2 $sx $sy $yrail 0.26
-                    sq via1 $sx $yrail 0.26
+                    via via1 $sx $yrail
                 } else {
-                    set sy [expr {$yc + $sgn * ($w / 2.0 - 0.13)}]
-                    sq via1 $sx $sy 0.26
+                    set sy [expr {$yc + $sgn * ($w / 2.0 - 0.16)}]
+                    via via1 $sx $sy
                     pin $ch $net $sx $sy m2
                 }
             }
@@ -164,6 +174,12 @@ proc mosrow {ch rail yrail segs} {
     return [expr {$yrail + $sgn * $G}]
 }
 
+# ring height of a row
+proc rowG {devs} {
+    set G 0
+    foreach d $devs { lassign $d nm type w l nf; set c [lindex [mosgeo $type $w $l $nf] 3]; if {$c + 0.69 > $G} {set G [expr {$c + 0.69}]} }
+    return $G
+}
 # width of a row segment (sum of ring widths), to centre groups
 proc segw {devs} {
     set t 0
@@ -194,70 +210,174 @@ proc res {x ylo w l lo hi} {
     return [list $x $ylo [expr {$ylo + $l + 2.0}]]
 }
 
-# ---- the channel router (one metal3 track a net, pins joined straight) ----------------
-# order: nets whose pins come on metal2 from above sit highest, metal2 from below lowest.
-set chy [dict create]
-proc chan_order {ch ytop ybot} {
-    global pins
-    set score [dict create]
-    foreach p [dict get $pins $ch] {
-        lassign $p net x y kind
-        set s [expr {$y > $ytop - 0.01 ? ($kind eq "m2" ? 0 : 1) : ($kind eq "m2" ? 3 : 2)}]
-        if {$kind eq "m4" || $kind eq "r"} {set s 1.5}
-        dict lappend score $net $s
+# ---- channels ------------------------------------------------------------------------
+# Each channel is a set of metal3 tracks between two rows. Pins come down or up on
+# metal1 (gates) or metal2 (sources, drains); a pin from above whose stub passes within
+# 0.46 um of another net's stub must sit on a higher track (left-edge packing under these
+# constraints). A net caught in a cycle gets a second track for its pins from below,
+# tied to the first by a metal4 jog. Capacitor plates (metal4) and resistor heads
+# (metal2, in the edge columns) join their net's first track.
+set m4used {}
+proc dget {d k} { if {[dict exists $d $k]} {return [dict get $d $k]}; return {} }
+proc m4free {x y1 y2} {
+    global m4used
+    foreach r $m4used {
+        lassign $r rx ry1 ry2
+        if {abs($rx - $x) < 0.72 && $y1 < $ry2 + 0.5 && $y2 > $ry1 - 0.5} {return 0}
     }
-    set l {}
-    dict for {net ss} $score {
-        set a 0; foreach s $ss {set a [expr {$a + $s}]}
-        lappend l [list $net [expr {$a / [llength $ss]}]]
-    }
-    return [lmap e [lsort -real -index 1 [lsort -index 0 $l]] {lindex $e 0}]
+    return 1
 }
-proc chan_height {ch} {
-    global pins
-    set n [llength [lsort -unique [lmap p [dict get $pins $ch] {lindex $p 0}]]]
-    return [expr {($n - 1) * 0.7}]
+# the part of a net that a pin joins; lvl 1 gives the pins from below their own track,
+# lvl 2 also the gates from above, lvl 3 also the gates from below
+proc partof {net y kind ytop lvl} {
+    if {$kind ni {m1 m2}} {return $net}
+    if {$y < $ytop - 0.01} {
+        if {$lvl >= 3 && $kind eq "m1"} {return "$net#h"}
+        if {$lvl >= 1} {return "$net#b"}
+    } elseif {$lvl >= 2 && $kind eq "m1"} {return "$net#g"}
+    return $net
 }
-# draw channel ch with its first track at y0 (top), order given or computed
-proc chan_draw {ch y0 ytop ybot {order {}}} {
-    global pins globals Ws tracky
-    if {$order eq {}} {set order [chan_order $ch $ytop $ybot]}
-    set i 0
-    foreach net $order {
-        set ty [expr {$y0 - 0.7 * $i}]
-        dict set tracky $ch $net $ty
-        incr i
-        set xs {}
-        foreach p [dict get $pins $ch] {
-            lassign $p pn x y kind
-            if {$pn ne $net} continue
-            lappend xs $x
-            switch $kind {
-                m1 { vwire m1 $x $y $ty 0.26; stack $x $ty 1 3 }
-                m2 { vwire m2 $x $y $ty 0.26; stack $x $ty 2 3 }
-                r  { vwire m2 $x $y $ty 0.26; stack $x $ty 2 3 }
-                m4 { vwire m4 $x $y $ty 0.34; stack $x $ty 3 4 }
+proc chan_assign {ch ytop} {
+    global pins globals Ws
+    set P [dget $pins $ch]
+    set lvl [dict create]
+    for {set round 0} {$round < 60} {incr round} {
+        set parts [dict create]
+        set part_of {}
+        foreach p $P {
+            lassign $p net x y kind
+            set pt [partof $net $y $kind $ytop [dget $lvl $net]]
+            dict lappend parts $pt $x
+            lappend part_of $pt
+        }
+        set over [dict create]
+        foreach pa $part_of pp $P {
+            lassign $pp na xa ya ka
+            if {$ka ni {m1 m2}} continue
+            set aup [expr {$ya >= $ytop - 0.01}]
+            foreach pb $part_of pq $P {
+                lassign $pq nb xb yb kb
+                if {$nb eq $na || $kb ni {m1 m2} || abs($xa - $xb) >= 0.46} continue
+                set bup [expr {$yb >= $ytop - 0.01}]
+                if {($aup && (!$bup || ($ka eq "m2" && $kb eq "m1"))) ||
+                    (!$aup && !$bup && $ka eq "m1" && $kb eq "m2")} {dict lappend over $pb $pa}
             }
         }
-        if {[lsearch $globals $net] >= 0} {
-            set x1 0; set x2 $Ws
-        } else {
-            set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.17}]
-            set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.17}]
+        set span [dict create]
+        dict for {pt xs} $parts {
+            set net [lindex [split $pt #] 0]
+            set all {}
+            dict for {q qx} $parts { if {[lindex [split $q #] 0] eq $net} {lappend all {*}$qx} }
+            if {[lsearch $globals $net] >= 0 && $pt eq $net} {
+                dict set span $pt [list -5 [expr {$Ws + 5}]]
+            } elseif {[lsearch $::edgenets $net] >= 0 && $pt eq $net} {
+                dict set span $pt [list -5 [expr {[tcl::mathfunc::max {*}$all] + 0.2}]]
+            } else {
+                dict set span $pt [list [expr {[tcl::mathfunc::min {*}$all] - 0.2}] [expr {[tcl::mathfunc::max {*}$all] + 0.2}]]
+            }
         }
-        hwire m3 $ty $x1 $x2 0.34
+        set level [dict create]
+        set n 0
+        set left [lsort [dict keys $parts]]
+        while {[llength $left] > 0} {
+            set ready {}
+            foreach pt $left {
+                set ok 1
+                foreach q [dget $over $pt] { if {![dict exists $level $q]} {set ok 0} }
+                if {$ok} {lappend ready [list $pt {*}[dict get $span $pt]]}
+            }
+            if {[llength $ready] == 0} break
+            set end -1e9
+            foreach r [lsort -real -index 1 $ready] {
+                lassign $r pt x1 x2
+                if {$x1 > $end + 0.6} { dict set level $pt $n; set end $x2 }
+            }
+            set left [lmap pt $left {expr {[dict exists $level $pt] ? [continue] : $pt}}]
+            incr n
+        }
+        if {[llength $left] == 0} {return $level}
+        # raise the split level of the first stuck net that can still be split
+        set done 0
+        foreach pt $left {
+            set net [lindex [split $pt #] 0]
+            set l0 [dget $lvl $net]; if {$l0 eq ""} {set l0 0}
+            while {$l0 < 3 && !$done} {
+                incr l0
+                set before [llength [lsort -unique [lmap p $P {expr {[lindex $p 0] eq $net ? [partof $net [lindex $p 2] [lindex $p 3] $ytop [expr {$l0 - 1}]] : [continue]}}]]]
+                set after [llength [lsort -unique [lmap p $P {expr {[lindex $p 0] eq $net ? [partof $net [lindex $p 2] [lindex $p 3] $ytop $l0] : [continue]}}]]]
+                dict set lvl $net $l0
+                if {$after > $before} {set done 1}
+            }
+            if {$done} break
+        }
+        if {!$done} break
     }
+    error "channel $ch: no track order"
+}
+# draw channel ch, first track at y0; returns the number of tracks
+proc chan_draw {ch y0 ytop} {
+    global pins globals Ws tracky m4used
+    set level [chan_assign $ch $ytop]
+    set ty [dict create]
+    set nets [dict create]
+    dict for {pt lv} $level {
+        dict set ty $pt [expr {round($y0 * 100) / 100.0 - 0.7 * $lv}]
+        dict lappend nets [lindex [split $pt #] 0] $pt
+    }
+    set xs [dict create]
+    foreach p [dget $pins $ch] {
+        lassign $p net x y kind
+        set pt ""
+        foreach q [dict get $nets $net] { if {[lindex $p 0] eq $net} {} }
+        # the part this pin joined
+        foreach l {0 1 2 3} { set q [partof $net $y $kind $ytop $l]; if {[dict exists $ty $q] && [lsearch [dict get $nets $net] $q] >= 0} {set pt $q} }
+        if {$kind ni {m1 m2}} {set pt [lindex [lsort [dict get $nets $net]] 0]}
+        set t [dict get $ty $pt]
+        dict lappend xs $pt $x
+        switch $kind {
+            m1 { vwire m1 $x $y $t 0.26; stack $x $t 1 3 }
+            m2 { vwire m2 $x $y $t 0.26; stack $x $t 2 3 }
+            r  { vwire m2 $x $y $t 0.26; stack $x $t 2 3 }
+            m4 { vwire m4 $x $y $t 0.34; stack $x $t 3 4; lappend m4used [list $x [expr {min($y,$t)}] [expr {max($y,$t)}]] }
+        }
+    }
+    dict for {net pts} $nets {
+        if {[llength $pts] < 2} continue
+        set tys [lmap q $pts {dict get $ty $q}]
+        set t1 [tcl::mathfunc::min {*}$tys]; set t2 [tcl::mathfunc::max {*}$tys]
+        set all {}
+        foreach q $pts { lappend all {*}[dget $xs $q] }
+        set lo [tcl::mathfunc::min {*}$all]; set hi [tcl::mathfunc::max {*}$all]
+        set x0 [expr {round(($lo + $hi) * 10) / 20.0}]
+        for {set k 0} {$k < 2000} {incr k} {
+            set x [expr {$x0 + (($k % 2) ? -1 : 1) * (($k + 1) / 2) * 0.05}]
+            if {[m4free $x $t1 $t2]} break
+        }
+        lappend m4used [list $x $t1 $t2]
+        vwire m4 $x $t1 $t2 0.34
+        foreach q $pts { stack $x [dict get $ty $q] 3 4; dict lappend xs $q $x }
+    }
+    dict for {pt xl} $xs {
+        set t [dict get $ty $pt]
+        if {[lsearch $globals $pt] >= 0} {
+            hwire m3 $t 0 $Ws 0.4
+        } elseif {[lsearch $::edgenets $pt] >= 0} {
+            hwire m3 $t 0 [expr {[tcl::mathfunc::max {*}$xl] + 0.17}] 0.4
+        } else {
+            set x1 [expr {[tcl::mathfunc::min {*}$xl] - 0.17}]
+            set x2 [expr {max([tcl::mathfunc::max {*}$xl] + 0.17, $x1 + 0.7)}]
+            hwire m3 $t $x1 $x2 0.4
+        }
+        set net [lindex [split $pt #] 0]
+        if {![dict exists $tracky $ch $net] || $pt eq $net} {dict set tracky $ch $net $t}
+    }
+    return [expr {[tcl::mathfunc::max {*}[dict values $level]] + 1}]
 }
 
 # ---- slice ---------------------------------------------------------------------------
 set cur adc_slice
 load adc_slice -silent
-set rails {}
-set tracky [dict create]
-
-set enb {}
 # switch devices: {name type w l nf diffs gates}
-set wn [expr {$iv_wn}]
 proc inv_p {nm en enb} { global iv_wp iv_l; list $nm p $iv_wp $iv_l 1 [list $enb VDDA!r] [list $en] }
 proc inv_n {nm en enb} { global iv_wn iv_l; list $nm n $iv_wn $iv_l 1 [list $enb VSS!r] [list $en] }
 proc swp {nm a b enb} { global sw_wp sw_lp; list $nm pl [expr {$sw_wp/2.0}] $sw_lp 2 [list $a $b $a] [list $enb $enb] }
@@ -304,23 +424,14 @@ set xL 6.2
 set xR [expr {$Ws - 6.2}]
 set xm [expr {$Ws / 2.0}]
 
-# vertical plan (top down); channel heights from their track counts, so the pins are
-# collected first with a dry run of each row at y = 0, then drawn for real.
-# The simplest way in Tcl: draw the rows top down, each channel sized from the nets its
-# rows will bring (known from the device lists).
-proc netsof {devs which} {
-    set s {}
-    foreach d $devs { foreach n [lindex $d [expr {$which eq "g" ? 6 : 5}]] { if {![string match *!r $n]} {lappend s $n} } }
-    return $s
-}
-proc ntracks {l} { return [llength [lsort -unique $l]] }
+# vertical plan, top down: each channel is sized from the nets its rows bring
 
-set ch1n [concat [netsof [concat $P1L $P1C $N1L $N1C] g] [netsof [concat $P1L $P1C $N1L $N1C] d] gp gn bp TAP]
-set ch2n [concat [netsof $N2 g] [netsof $N2 d] gp gn outp outn]
-set ch3n [concat [netsof [concat $P2 $N3] g] [netsof [concat $P2 $N3] d] xa xb lp ln]
-set h1 [expr {([ntracks $ch1n] - 1) * 0.7 + 0.95}]
-set h2 [expr {([ntracks $ch2n] - 1) * 0.7}]
-set h3 [expr {([ntracks $ch3n] - 1) * 0.7 + 0.95}]
+foreach pass {dry real} {
+set dry [expr {$pass eq "dry"}]
+set pins [dict create]; set rails {}; set tracky [dict create]
+set m4used {{0.5 -1000 1000} {1.2 -1000 1000}}
+foreach ch {ch1 ch2 ch3} { set h($ch) [expr {$dry ? 0 : ($ntr($ch) - 1) * 0.7 + 0.9}] }
+set h2 [expr {$dry ? 0 : ($ntr(ch2) - 1) * 0.7}]
 
 set y 0
 set top 0
@@ -330,8 +441,8 @@ set x0c [expr {$xm - [segw $P1C] / 2.0}]
 set yP1b [mosrow ch1 top $yP1 [list [list $xL $P1L] [list $x0c $P1C]]]
 set ch1top [expr {$yP1b}]
 set ch1t0 [expr {$ch1top - 0.45}]
-set yN1t [expr {$ch1top - $h1}]
-set yN1r [expr {$yN1t - 8.57}]
+set yN1t [expr {$ch1top - $h(ch1)}]
+set yN1r [expr {$yN1t - [rowG [concat $N1L $N1C]]}]
 mosrow ch1 bot $yN1r [list [list $xL $N1L] [list [expr {$xm - [segw $N1C] / 2.0}] $N1C]]
 # C1: capacitors, capm top 1.5 um below N1's rail band
 set yC1 [expr {$yN1r - 1.0 - $cin / 2.0}]
@@ -344,9 +455,9 @@ mim $xCinp $yC1 $cin $cin {gp {ch1 up} {ch2 down}} {bp {ch1 up}}
 mim $xCinn $yC1 $cin $cin {gn {ch1 up} {ch2 down}} {TAP {ch1 up}}
 mim $xCNp  $yC1 $cn $cn {gp {ch2 down}} {outp {ch2 down}}
 mim $xCNn  $yC1 $cn $cn {gn {ch2 down}} {outn {ch2 down}}
-set ch2t0 [expr {$yC1 - $cin / 2.0 - 1.5}]
+set ch2t0 [expr {$yC1 - $cin / 2.0 - 1.7}]
 set yN2t [expr {$ch2t0 - $h2 - 0.45}]
-set yN2r [expr {$yN2t - 7.57}]
+set yN2r [expr {$yN2t - [rowG $N2]}]
 set xN2 [expr {$xm - [segw [lrange $N2 0 0]] - [segw [lrange $N2 1 1]] / 2.0}]
 mosrow ch2 bot $yN2r [list [list $xN2 $N2]]
 # C2: Coos
@@ -359,37 +470,38 @@ mim $xCon $yC2 $coos $coos {ln {ch3 down}} {outn {ch2 up}}
 set yP2 [expr {$yC2 - $coos / 2.0 - 1.0}]
 set yP2b [mosrow ch3 top $yP2 [list [list $xL $P2]]]
 set ch3t0 [expr {$yP2b - 0.45}]
-set yN3t [expr {$yP2b - $h3}]
-set yN3r [expr {$yN3t - 4.57}]
+set yN3t [expr {$yP2b - $h(ch3)}]
+set yN3r [expr {$yN3t - [rowG $N3]}]
 mosrow ch3 bot $yN3r [list [list $xL $N3]]
 set ybot [expr {$yN3r - 0.5}]
 
 # load resistors in the edge columns: signal head next to its track, supply head on m2
-set xRP 2.2; set xRL 4.02
-proc reshead {x y net ch} { sq via1 $x $y 0.26; pin $ch $net $x $y r }
+set xRP 2.2; set xRL 4.6
+proc reshead {x y net ch} { via via1 $x $y; pin $ch $net $x $y r }
 # RP: outp head at the level of ch2, the supply head up to P1's rail
 set yRP [expr {$ch2t0 - 1.4}]
 res $xRP $yRP $r_w $rp_l outp VDDA
 reshead $xRP $yRP outp ch2
 set yh [expr {$yRP + $rp_l + 2.0}]
-sq via1 $xRP $yh 0.26; vwire m2 $xRP $yh $yP1 0.26; sq via1 $xRP $yP1 0.26
+via via1 $xRP $yh; vwire m2 $xRP $yh $yP1 0.26; via via1 $xRP $yP1
 res [expr {$Ws - $xRP}] $yRP $r_w $rp_l outn VDDA
 reshead [expr {$Ws - $xRP}] $yRP outn ch2
-sq via1 [expr {$Ws - $xRP}] $yh 0.26; vwire m2 [expr {$Ws - $xRP}] $yh $yP1 0.26; sq via1 [expr {$Ws - $xRP}] $yP1 0.26
+via via1 [expr {$Ws - $xRP}] $yh; vwire m2 [expr {$Ws - $xRP}] $yh $yP1 0.26; via via1 [expr {$Ws - $xRP}] $yP1
 # RLA/RLB: xa/xb head in ch3, supply head up to P1's rail too
 set yRL [expr {$ch3t0 - 2.0}]
 res $xRL $yRL $r_w $rl_l xa VDDA
 reshead $xRL $yRL xa ch3
 set yh2 [expr {$yRL + $rl_l + 2.0}]
-sq via1 $xRL $yh2 0.26; vwire m2 $xRL $yh2 $yP1 0.26; sq via1 $xRL $yP1 0.26
+via via1 $xRL $yh2; vwire m2 $xRL $yh2 $yP1 0.26; via via1 $xRL $yP1
 res [expr {$Ws - $xRL}] $yRL $r_w $rl_l xb VDDA
 reshead [expr {$Ws - $xRL}] $yRL xb ch3
-sq via1 [expr {$Ws - $xRL}] $yh2 0.26; vwire m2 [expr {$Ws - $xRL}] $yh2 $yP1 0.26; sq via1 [expr {$Ws - $xRL}] $yP1 0.26
+via via1 [expr {$Ws - $xRL}] $yh2; vwire m2 [expr {$Ws - $xRL}] $yh2 $yP1 0.26; via via1 [expr {$Ws - $xRL}] $yP1
 
-# channels
-chan_draw ch1 $ch1t0 $ch1top $yN1t
-chan_draw ch2 $ch2t0 [expr {$yC1}] $yN2t
-chan_draw ch3 $ch3t0 $yP2b $yN3t
+# channels (the dry pass only counts their tracks)
+set ntr(ch1) [chan_draw ch1 $ch1t0 $ch1top]
+set ntr(ch2) [chan_draw ch2 $ch2t0 $yC1]
+set ntr(ch3) [chan_draw ch3 $ch3t0 $yP2b]
+if {$dry} continue
 
 # TAP leaves at the slice's outer edge on metal4; VCM joins its two tracks there too
 set yTAP [dict get $tracky ch1 TAP]
@@ -401,14 +513,55 @@ stack 1.2 $yv1 3 4; stack 1.2 $yv3 3 4; vwire m4 1.2 $yv1 $yv3 0.4
 puts "SLICE rows: P1 $yP1 N1 $yN1r C1 $yC1 N2 $yN2r C2 $yC2 P2 $yP2 N3 $yN3r bottom $ybot"
 puts "SLICE rails: $rails"
 puts "SLICE tracks: $tracky"
-set slice_rails $rails
-set slice_tracks $tracky
+}
 
 # ---- pair ----------------------------------------------------------------------------
 set cur adc_pair
 load adc_pair -silent
 place adc_slice 0 0
 getcell adc_slice h child 0 0 parent [g5 [expr {2 * $Ws}]]um 0
+# ladder units below the slices: UB (TA-TB) above UA (TL-TA), sixteen strips each
+set lhx [expr {($lu_n - 1) * ($lu_w + 0.48) / 2.0}]
+set yUB [expr {$ybot - 1.5 - $lu_l / 2.0 - 2.645}]
+set yUA [expr {$yUB - $lu_l - 2 * 2.645 - 1.0}]
+place [devcell sky130_fd_pr__res_high_po_5p73 [list w $lu_w l $lu_l nx $lu_n viagt 100]] $Ws $yUB
+place [devcell sky130_fd_pr__res_high_po_5p73 [list w $lu_w l $lu_l nx $lu_n viagb 100]] $Ws $yUA
+set hx1 [expr {$Ws - $lhx - $lu_w / 2.0 + 0.02}]
+set hx2 [expr {$Ws + $lhx + $lu_w / 2.0 - 0.02}]
+set h0 [expr {$lu_l / 2.0 - 0.025}]; set h1 [expr {$lu_l / 2.0 + 2.02}]
+rect m1 $hx1 [expr {$yUA - $h1}] $hx2 [expr {$yUA - $h0}]                        ;# TL
+rect m1 0.2 [expr {$yUA + $h0}] $hx2 [expr {$yUB - $h0}]                         ;# TA
+rect m1 $hx1 [expr {$yUB + $h0}] [expr {2 * $Ws - 0.2}] [expr {$yUB + $h1}]       ;# TB
+set yTA [expr {($yUA + $yUB) / 2.0}]
+set yTB [expr {$yUB + ($h0 + $h1) / 2.0}]
+vwire m4 0.5 $ybot $yTA 0.4; stack 0.5 $yTA 1 4
+vwire m4 [expr {2 * $Ws - 0.5}] $ybot $yTB 0.4; stack [expr {2 * $Ws - 0.5}] $yTB 1 4
+# supply trunks at the left edge: every rail of both slices, and the ladder's guard rings
+set xVDD -2.2; set xVSS -1.2
+set yringB [expr {$yUB + $lu_l / 2.0 + 2.645}]
+set yringA [expr {$yUA - $lu_l / 2.0 - 2.645}]
+foreach r [concat $rails [list [list VSS $yringB] [list VSS $yringA]]] {
+    lassign $r net y
+    set xt [expr {$net eq "VDDA" ? $xVDD : $xVSS}]
+    hwire m1 $y [expr {$xt - 0.3}] [expr {$y == $yringA || $y == $yringB ? $Ws - $lhx : 0}] 0.23
+    stack $xt $y 1 4
+}
+vwire m4 $xVDD -0.3 $yringA 0.6
+vwire m4 $xVSS -0.3 [expr {$yringA - 0.3}] 0.6
+# port labels, on metal of the top cell
+proc plabel {name layer x y} { rect $layer [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.5}] [expr {$y+0.2}]; label $name c $layer }
+foreach {net ch} {VIN ch1 AZTAP ch1 AMP ch1 AZCM ch1 VCM ch1 VBN ch2 VBNC ch2 AZOOS ch3 LAT ch3 VBL ch3} {
+    plabel $net m3 0.25 [dict get $tracky $ch $net]
+}
+plabel DA m3 0.25 [dict get $tracky ch3 D]
+plabel DB m3 [expr {2 * $Ws - 0.25}] [dict get $tracky ch3 D]
+plabel VDDA m4 $xVDD -1.0
+plabel VSS m4 $xVSS -1.0
+plabel TL m1 [expr {$Ws}] [expr {$yUA - ($h0 + $h1) / 2.0}]
+plabel TA m4 0.5 [expr {$ybot - 0.5}]
+plabel TB m4 [expr {2 * $Ws - 0.5}] [expr {$ybot - 0.5}]
+select top cell
+puts "PAIR bbox (um): [lmap v [box values] {expr {$v * 0.005}}]"
 file mkdir build/layout
 gds write build/layout/adc_pair.gds
 quit -noprompt
