@@ -10,7 +10,7 @@ PYTHON ?= python3
 JOBS   ?= $(shell nproc)
 CORNER ?= tt_27C_1v80
 
-.PHONY: setup adc test pytest signoff pending rtl rtl-test clean
+.PHONY: setup adc test pytest signoff pending rtl rtl-test clean layout
 
 setup:
 	bash scripts/setup.sh
@@ -36,6 +36,10 @@ rtl:
 
 rtl-test:
 	$(MAKE) -C rtl test
+
+# the slice pair's layout (Magic, the kit's device generators): build/layout/adc_pair.gds
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/adc_pair.tcl
 
 clean:
 	rm -rf build

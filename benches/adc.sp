@@ -1,16 +1,20 @@
 adc bench: the whole ADC on transistors converts the staircase; supply power; reset case
-* The specification, Part 3. Conditions: VREFL = 0.7 V, VREFH = 1.1 V, VCM = 1.1 V ideal;
-* 20 uA into IBIAS; VDDA = VDDD = {vdd}; VIN through 100 ohm from an ideal source; CLK at
+* The specification, Part 3. Conditions: VREFL = 0.7 V and VREFH = 1.1 V ideal behind
+* 0.25 ohm, VCM = 1.1 V ideal behind 50 ohm (the source impedances of the datasheet's pin
+* table); 20 uA into IBIAS; VDDA = VDDD = {vdd}; VIN through 100 ohm from an ideal source; CLK at
 * 4 fs (fs_mhz, default 100), 50% duty, 50 ps edges; RST_N low for the first two periods.
 * CLK rises at (n + 0.5) tclk. The control logic's release enters slot 1 at the edge
 * e_r = 4.5 tclk (two synchroniser edges after RST_N rises, then the counter), so
-* conversion j has slot 1 at e_r + 4 j tclk and its compare edge at e_r + (4 j + 3) tclk,
-* and its DVALID rises 3 periods later (the latency stated by the logic).
+* conversion j has slot 1 at e_r + 4 j tclk and its compare edge (CLK's falling edge in
+* slot 0) at e_r + (4 j + 3.5) tclk, and its DVALID rises 2.5 periods later (the latency
+* stated by the logic).
 * Staircase: step k (VIN = VREFL + (k + 0.5) LSB, k = 0..15) for conversions 2k and 2k+1,
 * VIN changing in the middle of slot 1 (auto-zero, S_amp open).
-* Reset case (design-review finding R4): after the staircase VIN rests at 9.5 LSB (code 9);
-* RST_N falls in slot 3 of conversion 33 (mid-conversion) for three periods and is
-* released; every DVALID after that must carry code 9, and at least two must come.
+* Reset case (design-review findings R4, R17): after the staircase VIN rests at 9.5 LSB
+* (code 9); RST_N falls in slot 3 of conversion 33 (mid-conversion) for three periods, VIN
+* moves to 4.5 LSB (code 4) while the reset is held, and the reset is released; every
+* DVALID after RST_N falls must carry code 4 (a stale code 9 is an error), and at least two
+* must come.
 * Saved: DOUT, DVALID, VIN's source, the supply, reference and bias quantities only.
 * benches/adc_post.py judges the waveform: code_errors, reset_errors, p_supply_mw,
 * p_ref_mw, p_bias_mw.
@@ -18,6 +22,7 @@ adc bench: the whole ADC on transistors converts the staircase; supply power; re
 .include cells/adc_core.spice
 .include cells/adc_slice.spice
 .include cells/adc_ctrl.spice
+.include cells/adc_wires.spice
 
 .param fs_mhz=100
 .param tclk={1e-6/(4*fs_mhz)} tr=50p
@@ -32,9 +37,12 @@ adc bench: the whole ADC on transistors converts the staircase; supply power; re
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
-Vrefh vrefh 0 1.1
-Vrefl vrefl 0 0.7
-Vvcm vcm 0 1.1
+Vrefh vrefh_src 0 1.1
+Vrefl vrefl_src 0 0.7
+Rrefh vrefh_src vrefh 0.25
+Rrefl vrefl_src vrefl 0.25
+Vvcm vcm_src 0 1.1
+Rvcm vcm_src vcm 50
 Iref 0 ibias 20u
 Vclk clk 0 pulse(0 {vdd} {0.5*tclk-0.5*tr} {tr} {tr} {0.5*tclk-tr} {tclk})
 Vrst rst_n 0 pwl(0 0 {2*tclk} 0 {2*tclk+tr} {vdd} {trst} {vdd} {trst+tr} 0
@@ -55,10 +63,12 @@ Vin vin_src 0 pwl(0 {0.7+0.5*lsb}
 + {tv0+13*tq} {0.7+12.5*lsb} {tv0+13*tq+tr} {0.7+13.5*lsb}
 + {tv0+14*tq} {0.7+13.5*lsb} {tv0+14*tq+tr} {0.7+14.5*lsb}
 + {tv0+15*tq} {0.7+14.5*lsb} {tv0+15*tq+tr} {0.7+15.5*lsb}
-+ {tv0+16*tq} {0.7+15.5*lsb} {tv0+16*tq+tr} {0.7+9.5*lsb})
++ {tv0+16*tq} {0.7+15.5*lsb} {tv0+16*tq+tr} {0.7+9.5*lsb}
++ {trst+tclk} {0.7+9.5*lsb} {trst+tclk+tr} {0.7+4.5*lsb})
 Rin vin_src vin 100
 
-XDUT vdda vddd 0 vin vrefh vrefl vcm ibias clk rst_n dout0 dout1 dout2 dout3 dvalid adc_top
+* adc_top with the schematic's estimated wire loads (cells/adc_wires.spice)
+XDUT vdda vddd 0 vin vrefh vrefl vcm ibias clk rst_n dout0 dout1 dout2 dout3 dvalid adc_top_est
 * the output pins' loads (a register of the host chip and its wire)
 Cl0 dout0 0 10f
 Cl1 dout1 0 10f

@@ -13,7 +13,9 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from meas import adcmeas as m  # noqa: E402
 
-LATENCY = 3          # clk periods from the compare edge to DVALID (stated by adc_ctrl)
+LATENCY = 2.5        # clk periods from the compare edge to DVALID (stated by adc_ctrl)
+COMPARE = 3.5        # clk periods from conversion j's slot 1 to its compare edge
+RESET_CODE = 4       # VIN's code while and after the reset is held
 STEPS = 16
 PER_STEP = 2         # conversions a step
 NAMES = ["v(dout0)", "v(dout1)", "v(dout2)", "v(dout3)", "v(dvalid)", "v(vin_src)", "v(ibias)",
@@ -48,8 +50,8 @@ def judge(run_dir, vdd):
     bits = [m.sample_at(t, w[f"v(dout{b})"], mid) > half for b in range(4)]
     codes = sum(bits[b].astype(int) << b for b in range(4))
 
-    # staircase: DVALID of conversion j rises at e_r + (4 j + 3 + LATENCY) tclk
-    first = e_r + (3 + LATENCY) * tclk
+    # staircase: DVALID of conversion j rises at e_r + (4 j + COMPARE + LATENCY) tclk
+    first = e_r + (COMPARE + LATENCY) * tclk
     n_conv = STEPS * PER_STEP
     seen = {}
     for tr, code in zip(rises, codes):
@@ -66,7 +68,7 @@ def judge(run_dir, vdd):
     errors = 0
     for j in range(n_conv):
         step = j // PER_STEP
-        t_cmp = first + 4 * j * tclk - LATENCY * tclk + 0.25 * tclk
+        t_cmp = first + 4 * j * tclk - LATENCY * tclk
         vin = float(m.sample_at(t, w["v(vin_src)"], t_cmp))
         ideal = int(m.quantize(vin, m.ideal_thresholds()))
         if ideal != step:
@@ -75,9 +77,10 @@ def judge(run_dir, vdd):
         if seen.get(j) != step:
             errors += 1
 
-    # reset case: every DVALID after RST_N falls carries code 9, and at least two come
+    # reset case: every DVALID after RST_N falls carries the code of VIN's new value (a
+    # stale code from before the reset is an error), and at least two come
     after = [int(c) for tr, c in zip(rises, codes) if tr > trst]
-    reset_errors = sum(1 for c in after if c != 9) + max(0, 2 - len(after))
+    reset_errors = sum(1 for c in after if c != RESET_CODE) + max(0, 2 - len(after))
 
     # power over the staircase's whole conversions, slot 1 of conversion 0 to 32 conversions on
     t0, t1 = e_r, e_r + 4 * n_conv * tclk
@@ -133,7 +136,7 @@ def main():
         for j, step, code in table:
             mark = "" if code == step else "   <- wrong"
             print(f"{j:10d}  {step:4d}  {'-' if code is None else code:>4}{mark}")
-        print(f"after the mid-conversion reset: codes {after} (VIN at code 9)")
+        print(f"after the mid-conversion reset: codes {after} (VIN at code {RESET_CODE})")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
     return 0

@@ -26,6 +26,22 @@ Vhist vh 0 dc 0.9
 Vtest vt 0 dc 0.9
 Vsw sw 0 pwl(0 0 {tsw} 0 {tsw+50p} 1)
 Bin vin_src 0 V = v(vh)*(1 - v(sw)) + v(vt)*v(sw)
+* The pre-SR nodes under either netlist: the schematic pair names them xp.xsa.xlat.sn (and
+* so on), the extracted pair xp.xsa_xlat_sn. Each name has 1 Tohm to ground (the name that
+* is absent reads 0 V; the present one sees no load worth the name), and each probe
+* psn_a, prn_a, psn_b, prn_b is the sum of its two names.
+Rsa1 xp.xsa.xlat.sn 0 1e12
+Rsa2 xp.xsa_xlat_sn 0 1e12
+Rra1 xp.xsa.xlat.rn 0 1e12
+Rra2 xp.xsa_xlat_rn 0 1e12
+Rsb1 xp.xsb.xlat.sn 0 1e12
+Rsb2 xp.xsb_xlat_sn 0 1e12
+Rrb1 xp.xsb.xlat.rn 0 1e12
+Rrb2 xp.xsb_xlat_rn 0 1e12
+Bpsa psn_a 0 V = v(xp.xsa.xlat.sn) + v(xp.xsa_xlat_sn)
+Bpra prn_a 0 V = v(xp.xsa.xlat.rn) + v(xp.xsa_xlat_rn)
+Bpsb psn_b 0 V = v(xp.xsb.xlat.sn) + v(xp.xsb_xlat_sn)
+Bprb prn_b 0 V = v(xp.xsb.xlat.rn) + v(xp.xsb_xlat_rn)
 
 .control
 * Vectors that outlive one analysis are made here, in the const plot, before the first
@@ -188,9 +204,9 @@ foreach s a b
     meas tran dend find v(d$s) at=$&tj
     let tpre = -1
     if up gt 0
-      meas tran pmin min v(xp.xs{$s}.xlat.sn) from=$&tlw to=$&tj
+      meas tran pmin min v(psn_$s) from=$&tlw to=$&tj
       if (pmin lt lo10) and (dend gt hi90)
-        meas tran tx when v(xp.xs{$s}.xlat.sn)=$&lo10 fall=1 td=$&tlw
+        meas tran tx when v(psn_$s)=$&lo10 fall=1 td=$&tlw
         let tpre = tx - tl
         if c eq 1
           meas tran tdq when v(d$s)=$&hi90 rise=1 td=$&tlw
@@ -199,9 +215,9 @@ foreach s a b
         end
       end
     else
-      meas tran pmin min v(xp.xs{$s}.xlat.rn) from=$&tlw to=$&tj
+      meas tran pmin min v(prn_$s) from=$&tlw to=$&tj
       if (pmin lt lo10) and (dend lt lo10)
-        meas tran tx when v(xp.xs{$s}.xlat.rn)=$&lo10 fall=1 td=$&tlw
+        meas tran tx when v(prn_$s)=$&lo10 fall=1 td=$&tlw
         let tpre = tx - tl
         if c eq 3
           meas tran tdq when v(d$s)=$&lo10 fall=1 td=$&tlw

@@ -11,8 +11,10 @@ memory bench: threshold shift of both slices of the pair after a full-scale samp
 * The slice under test has its own tap at the test value and the pair's other taps one
 * unit (25 mV) apart: slice A with TL, TA, TB = tap - 25 mV, tap, tap + 25 mV; slice B
 * with TL, TA, TB = tap - 50 mV, tap - 25 mV, tap.
-* Brackets, small where it is safe: with no history +/-10 mV around the tap, with a
-* history +/-2 mV around the no-history threshold; a bracket holds only when trials at
+* Brackets, small where it is safe: with no history +/-10 mV around the tap (nine halvings
+* to a final step d of 0.039 mV), with a history 64 d (2.5 mV) centred on the no-history
+* result and on its grid (six halvings), so an unchanged threshold gives a shift of exactly
+* zero and any shift is a whole number of steps d; a bracket holds only when trials at
 * both its final ends have decided as expected, else the search is repeated once over
 * +/-30 mV around the tap, and a search that still does not hold stops the bench.
 .include benches/inc/pair_fixture.sp
@@ -36,8 +38,8 @@ let worst = 0
 let worst_a = 0
 let worst_b = 0
 let taps = 0
-let cen = 0
-let w = 0
+let lo0 = 0
+let d0 = 0
 let lo = 0
 let hi = 0
 let mid = 0
@@ -78,17 +80,16 @@ foreach s a b
       let held = 0
       let tries = 0
       while (held lt 1) and (tries lt 2)
-        let cen = taps
-        let w = 0.03
+        let lo = taps - 0.03
+        let hi = taps + 0.03
         if tries eq 0
-          let w = 0.01
+          let lo = taps - 0.01
+          let hi = taps + 0.01
           if md gt 0
-            let cen = th0
-            let w = 0.002
+            let lo = lo0 - 32*d0
+            let hi = lo0 + 32*d0
           end
         end
-        let lo = cen - w
-        let hi = cen + w
         let sawlo = 0
         let sawhi = 0
         let n = 0
@@ -135,6 +136,8 @@ foreach s a b
       let th = 0.5*(lo + hi)
       if md eq 0
         let th0 = th
+        let lo0 = lo
+        let d0 = hi - lo
         let sh = 1e3*(th0 - taps)
         echo "th_{$s}_t{$k}_mv = $&sh"
       else

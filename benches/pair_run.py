@@ -9,8 +9,10 @@
 2. Runs the bench's deck with the sign-off header and netlist, those parameters, and its
    .include lines made absolute; with --real the deck gets adc_phgen itself
    (benches/inc/phgen_real.sp) in place of the ideal lines. Where the netlist already holds
-   adc_pair (the extracted layout), the schematic levels (benches/inc/pair_levels.sp) are
-   left out.
+   a cell, its schematic file is left out; where it holds the extracted pair (adc_pair with
+   no adc_slice), the estimated wire loads (benches/inc/pair_wires.sp) are left out too,
+   and the deck's probes of the pair's inner nets, named as in the schematic
+   (xp.xsa.xlat.sn), are renamed as the flat extracted netlist names them (xp.xsa_xlat_sn).
 Prints the figures the deck prints ('name = number'), and exits non-zero when a simulation
 fails, prints no figure, or a file it needs is missing. Works in $SIGNOFF_DIR.
 """
@@ -35,15 +37,20 @@ def env(name):
     return value
 
 
-def expand(text, skip_levels, real):
-    """The deck's .include lines made absolute, recursively, so ngspice can run elsewhere."""
+def expand(text, held, extracted, real):
+    """The deck's .include lines made absolute, recursively, so ngspice can run elsewhere;
+    a cell file whose subcircuit the netlist holds is left out."""
     out = []
     for line in text.splitlines():
         m = re.match(r"(?i)^\.include\s+(\S+)\s*$", line)
         if m and not m.group(1).startswith("/"):
             name = m.group(1)
-            if name == "benches/inc/pair_levels.sp" and skip_levels:
-                out.append(f"* {name} left out: the netlist holds adc_pair")
+            stem = os.path.splitext(os.path.basename(name))[0].lower()
+            if name.startswith("cells/") and stem in held:
+                out.append(f"* {name} left out: the netlist holds {stem}")
+                continue
+            if name == "benches/inc/pair_wires.sp" and extracted:
+                out.append(f"* {name} left out: the netlist holds the extracted pair")
                 continue
             if name == "benches/inc/phases_ideal.sp" and real:
                 name = "benches/inc/phgen_real.sp"
@@ -52,10 +59,15 @@ def expand(text, skip_levels, real):
                 fail(f"{name} is missing")
             with open(path) as f:
                 out.append(f"* from {name}")
-                out.append(expand(f.read(), skip_levels, real))
+                out.append(expand(f.read(), held, extracted, real))
         else:
             out.append(line)
     return "\n".join(out)
+
+
+def flat_probes(text):
+    """Schematic probe names inside the pair (xp.xsa.xlat.sn) as the extraction names them."""
+    return re.sub(r"\bxp\.(xs[ab](?:\.\w+)+)", lambda m: "xp." + m.group(1).replace(".", "_"), text)
 
 
 def run(folder, name, title, body, header, netlist, params=""):
@@ -92,13 +104,14 @@ def main():
     with open(os.path.join(folder, ".spiceinit"), "w") as f:
         f.write("set ngbehavior=hsa\nset num_threads=1\n")
     with open(netlist) as f:
-        skip_levels = re.search(r"(?im)^\.subckt\s+adc_pair\s", f.read()) is not None
+        held = {m.lower() for m in re.findall(r"(?im)^\.subckt\s+(\S+)", f.read())}
+    extracted = "adc_pair" in held and "adc_slice" not in held
 
     params = ""
     if not real:
         with open(os.path.join(ROOT, "benches/inc/phgen_char.sp")) as f:
             title, _, body = f.read().partition("\n")
-        timing = run(folder, "phgen_char", title, expand(body, skip_levels, real), header, netlist)
+        timing = run(folder, "phgen_char", title, expand(body, held, extracted, real), header, netlist)
         need = [k for k in ("cm_td cm_tr cm_tf cm_pw oo_td oo_tr oo_tf oo_pw oo_tdp oo_tp tp_td tp_tr "
                             "tp_tf tp_pw am_td am_tr am_tf am_pw la_td la_tr la_tf la_pw").split()]
         missing = [k for k in need if "ph_" + k not in timing]
@@ -112,7 +125,10 @@ def main():
     with open(decks[0]) as f:
         title, _, body = f.read().partition("\n")
     name = os.path.splitext(os.path.basename(decks[0]))[0]
-    figures = run(folder, name, title, expand(body, skip_levels, real), header, netlist, params)
+    body = expand(body, held, extracted, real)
+    if extracted:
+        body = flat_probes(body)
+    figures = run(folder, name, title, body, header, netlist, params)
     for key, value in figures.items():
         print(f"{key} = {value}")
 

@@ -1,19 +1,21 @@
 adc_preamp bench: gain, input and output coupling, loop gain, output CM, tail current, time constant, noise
 * The preamplifier as one slice sees it in the compare phase, with the slice's capacitor
 * sizes: 206 fF MIM input capacitors Cin (10 x 10 um) whose bottom plates take a 2 mV
-* differential step, gates held at
-* VCM = 1.1 V through noiseless 1 Gohm resistors (the open S_cm: no DC path, no
-* kT/C here, that is budgeted apart), 132 fF MIM offset capacitors Coos (8 x 8 um) into a 15 fF
-* latch input per side. Estimated wire and switch loads: 4 fF on each gate, 5 fF on
+* differential step; the gates held at VCM = 1.1 V by the open S_cm switches (adc_pswitch,
+* EN low: their junctions load the gates; 1 Gohm sets the gates' DC level); 132 fF MIM offset capacitors Coos
+* (8 x 8 um) into the real latch (adc_latch, LAT low: tracking), its plates held by the open
+* S_oos switches. Estimated wire loads of the floor plan (cells/adc_wires.spice): 11 fF on
+* each gate and 2 fF between them, 6 fF on each latch input and 1 fF between them, 5 fF on
 * each output. Bias from adc_bias with 20 uA into IBIAS.
 * k  = gate step / bottom-plate step (after the output settles, so the Miller charge counts)
 * a  = output step / gate step; k2 = latch-side step / output step; akk2 = a*k*k2
 * tau_ns    = time for the output step to reach 63.2% of its final value (light load)
 * tau_az_ns = the same with the latch-side plates grounded (Coos as in auto-zero)
 * noise_uv  = output noise of .noise over 1 Hz - 1 GHz divided by a (referred to the gates)
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/adc_preamp.spice
 .include cells/adc_bias.spice
+.include cells/adc_pswitch.spice
+.include cells/adc_latch.spice
 .options sparse
 
 Vdd vdda 0 {vdd}
@@ -26,10 +28,16 @@ Vbp bp 0 dc 1.1 ac 0.5 pwl(0 1.1 1n 1.1 1.001n 1.101)
 Vbn bn 0 dc 1.1 ac -0.5 pwl(0 1.1 1n 1.1 1.001n 1.099)
 XCinp bp g1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCinn bn g2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Voff off 0 0
+XS1 g1 vcm off vdda 0 adc_pswitch
+XS2 g2 vcm off vdda 0 adc_pswitch
+Cpg1 g1 0 11f
+Cpg2 g2 0 11f
+Cpgg g1 g2 2f
+* the held gates' DC level in the operating point (the open switch's leakage sets it in the
+* slice): 1 Gohm to VCM, noiseless
 Rg1 g1 vcm 1G noisy=0
 Rg2 g2 vcm 1G noisy=0
-Cpg1 g1 0 4f
-Cpg2 g2 0 4f
 
 Xp vddp 0 g1 g2 outp outn vbn vbnc adc_preamp
 
@@ -37,8 +45,13 @@ Cwp outp 0 5f
 Cwn outn 0 5f
 XCoosp outp lp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCoosn outn ln sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-Clp lp 0 15f
-Cln ln 0 15f
+XS3 lp vcm off vdda 0 adc_pswitch
+XS4 ln vcm off vdda 0 adc_pswitch
+Vlat lat 0 0
+XL vdda 0 lp ln lat vbl dl adc_latch
+Clp lp 0 6f
+Cln ln 0 6f
+Cll lp ln 1f
 Rlp lp vcm 1G noisy=0
 Rln ln vcm 1G noisy=0
 

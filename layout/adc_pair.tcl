@@ -16,9 +16,11 @@
 #   ch3 latch channel
 #   N3  latch NMOS: input pair A B B A, W2 pair A B B A, logic; rail below
 # The load resistors stand in columns at the slice's edges (RP, RLA left; RN, RLB right).
-# Routing: device pins leave on metal1 (gates) or metal2 (sources/drains), join metal3
-# tracks in their channel; capacitor plates leave on metal4. Supplies are metal1 rails on
-# the rows, tied at the pair's left edge to metal4 trunks.
+# Routing: device pins leave on metal1 (gates) or metal2 (sources/drains) straight to a
+# metal3 track in their channel (track order from the stubs' clearances, see chan_assign);
+# capacitor plates leave on metal4. Supplies are metal1 rails on the rows, tied at the
+# pair's left edge to metal4 trunks. Preamp pair dummies: gate, drain and source on S,
+# so LVS drops them as shorted devices.
 
 # ---- sizes (um): one edit each; they must agree with the cells' SPICE ----------------
 set tg_wn 7;    set tg_ln 0.15    ;# S_tap/S_amp NMOS (adc_tgate XMN), one finger
@@ -204,7 +206,7 @@ proc mim {x y w l top bot} {
 }
 
 # vertical res_high_po strip centred at x; head centres at y_lo and y_lo + l + 2.0
-proc res {x ylo w l lo hi} {
+proc res {x ylo w l} {
     set name [devcell sky130_fd_pr__res_high_po_0p69 [list w $w l $l]]
     place $name $x [expr {$ylo + $l / 2.0 + 1.0}]
     return [list $x $ylo [expr {$ylo + $l + 2.0}]]
@@ -237,6 +239,10 @@ proc partof {net y kind ytop lvl} {
     } elseif {$lvl >= 2 && $kind eq "m1"} {return "$net#g"}
     return $net
 }
+# the part of a net that carries its name out of the channel (full width for globals)
+proc mainpart {net parts} {
+    return [lindex [lsort [lmap q $parts {expr {[lindex [split $q #] 0] eq $net ? $q : [continue]}}]] 0]
+}
 proc chan_assign {ch ytop} {
     global pins globals Ws
     set P [dget $pins $ch]
@@ -268,9 +274,10 @@ proc chan_assign {ch ytop} {
             set net [lindex [split $pt #] 0]
             set all {}
             dict for {q qx} $parts { if {[lindex [split $q #] 0] eq $net} {lappend all {*}$qx} }
-            if {[lsearch $globals $net] >= 0 && $pt eq $net} {
+            set main [expr {$pt eq [mainpart $net [dict keys $parts]]}]
+            if {[lsearch $globals $net] >= 0 && $main} {
                 dict set span $pt [list -5 [expr {$Ws + 5}]]
-            } elseif {[lsearch $::edgenets $net] >= 0 && $pt eq $net} {
+            } elseif {[lsearch $::edgenets $net] >= 0 && $main} {
                 dict set span $pt [list -5 [expr {[tcl::mathfunc::max {*}$all] + 0.2}]]
             } else {
                 dict set span $pt [list [expr {[tcl::mathfunc::min {*}$all] - 0.2}] [expr {[tcl::mathfunc::max {*}$all] + 0.2}]]
@@ -327,9 +334,8 @@ proc chan_draw {ch y0 ytop} {
     set xs [dict create]
     foreach p [dget $pins $ch] {
         lassign $p net x y kind
-        set pt ""
-        foreach q [dict get $nets $net] { if {[lindex $p 0] eq $net} {} }
         # the part this pin joined
+        set pt ""
         foreach l {0 1 2 3} { set q [partof $net $y $kind $ytop $l]; if {[dict exists $ty $q] && [lsearch [dict get $nets $net] $q] >= 0} {set pt $q} }
         if {$kind ni {m1 m2}} {set pt [lindex [lsort [dict get $nets $net]] 0]}
         set t [dict get $ty $pt]
@@ -359,17 +365,18 @@ proc chan_draw {ch y0 ytop} {
     }
     dict for {pt xl} $xs {
         set t [dict get $ty $pt]
-        if {[lsearch $globals $pt] >= 0} {
+        set net [lindex [split $pt #] 0]
+        set main [expr {$pt eq [mainpart $net [dict keys $level]]}]
+        if {[lsearch $globals $net] >= 0 && $main} {
             hwire m3 $t 0 $Ws 0.4
-        } elseif {[lsearch $::edgenets $pt] >= 0} {
+        } elseif {[lsearch $::edgenets $net] >= 0 && $main} {
             hwire m3 $t 0 [expr {[tcl::mathfunc::max {*}$xl] + 0.17}] 0.4
         } else {
             set x1 [expr {[tcl::mathfunc::min {*}$xl] - 0.17}]
             set x2 [expr {max([tcl::mathfunc::max {*}$xl] + 0.17, $x1 + 0.7)}]
             hwire m3 $t $x1 $x2 0.4
         }
-        set net [lindex [split $pt #] 0]
-        if {![dict exists $tracky $ch $net] || $pt eq $net} {dict set tracky $ch $net $t}
+        if {$main} {dict set tracky $ch $net $t}
     }
     return [expr {[tcl::mathfunc::max {*}[dict values $level]] + 1}]
 }
@@ -392,7 +399,7 @@ set pf [expr {$pa_w / 4.0}]
 set N2 [list \
     [list mc n [expr {$mc_w/10.0}] $mc_l 10 {T S T S T S T S T S T} [lrepeat 10 VBNC]] \
     [list pair nl $pf $pa_l 10 {S S outn S outp S outp S outn S S} \
-        {VSS!r gp gp gn gn gn gn gp gp VSS!r}] \
+        {S gp gp gn gn gn gn gp gp S}] \
     [list mt n [expr {$mt_w/10.0}] $mt_l 10 {VSS!r T VSS!r T VSS!r T VSS!r T VSS!r T VSS!r} [lrepeat 10 VBN]]]
 
 proc dp {nm type w l d g} { list $nm $type $w $l 1 $d [list $g] }
@@ -480,20 +487,20 @@ set xRP 2.2; set xRL 4.6
 proc reshead {x y net ch} { via via1 $x $y; pin $ch $net $x $y r }
 # RP: outp head at the level of ch2, the supply head up to P1's rail
 set yRP [expr {$ch2t0 - 1.4}]
-res $xRP $yRP $r_w $rp_l outp VDDA
+res $xRP $yRP $r_w $rp_l
 reshead $xRP $yRP outp ch2
 set yh [expr {$yRP + $rp_l + 2.0}]
 via via1 $xRP $yh; vwire m2 $xRP $yh $yP1 0.26; via via1 $xRP $yP1
-res [expr {$Ws - $xRP}] $yRP $r_w $rp_l outn VDDA
+res [expr {$Ws - $xRP}] $yRP $r_w $rp_l
 reshead [expr {$Ws - $xRP}] $yRP outn ch2
 via via1 [expr {$Ws - $xRP}] $yh; vwire m2 [expr {$Ws - $xRP}] $yh $yP1 0.26; via via1 [expr {$Ws - $xRP}] $yP1
 # RLA/RLB: xa/xb head in ch3, supply head up to P1's rail too
 set yRL [expr {$ch3t0 - 2.0}]
-res $xRL $yRL $r_w $rl_l xa VDDA
+res $xRL $yRL $r_w $rl_l
 reshead $xRL $yRL xa ch3
 set yh2 [expr {$yRL + $rl_l + 2.0}]
 via via1 $xRL $yh2; vwire m2 $xRL $yh2 $yP1 0.26; via via1 $xRL $yP1
-res [expr {$Ws - $xRL}] $yRL $r_w $rl_l xb VDDA
+res [expr {$Ws - $xRL}] $yRL $r_w $rl_l
 reshead [expr {$Ws - $xRL}] $yRL xb ch3
 via via1 [expr {$Ws - $xRL}] $yh2; vwire m2 [expr {$Ws - $xRL}] $yh2 $yP1 0.26; via via1 [expr {$Ws - $xRL}] $yP1
 
@@ -510,9 +517,7 @@ vwire m4 0.5 $yTAP $ybot 0.4
 set yv1 [dict get $tracky ch1 VCM]; set yv3 [dict get $tracky ch3 VCM]
 stack 1.2 $yv1 3 4; stack 1.2 $yv3 3 4; vwire m4 1.2 $yv1 $yv3 0.4
 
-puts "SLICE rows: P1 $yP1 N1 $yN1r C1 $yC1 N2 $yN2r C2 $yC2 P2 $yP2 N3 $yN3r bottom $ybot"
-puts "SLICE rails: $rails"
-puts "SLICE tracks: $tracky"
+puts "slice rows (rail y, um): P1 $yP1 N1 $yN1r N2 $yN2r P2 $yP2 N3 $yN3r; tracks: ch1 $ntr(ch1) ch2 $ntr(ch2) ch3 $ntr(ch3)"
 }
 
 # ---- pair ----------------------------------------------------------------------------
@@ -549,7 +554,11 @@ foreach r [concat $rails [list [list VSS $yringB] [list VSS $yringA]]] {
 vwire m4 $xVDD -0.3 $yringA 0.6
 vwire m4 $xVSS -0.3 [expr {$yringA - 0.3}] 0.6
 # port labels, on metal of the top cell
-proc plabel {name layer x y} { rect $layer [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.5}] [expr {$y+0.2}]; label $name c $layer }
+proc plabel {name layer x y} {
+    if {$layer eq "m3"} { rect m3 [expr {$x-0.25}] [expr {$y-0.2}] [expr {$x+0.45}] [expr {$y+0.2}] } else {
+        rect $layer [expr {$x-0.25}] [expr {$y-0.3}] [expr {$x+0.25}] [expr {$y+0.3}] }
+    label $name c $layer
+}
 foreach {net ch} {VIN ch1 AZTAP ch1 AMP ch1 AZCM ch1 VCM ch1 VBN ch2 VBNC ch2 AZOOS ch3 LAT ch3 VBL ch3} {
     plabel $net m3 0.25 [dict get $tracky $ch $net]
 }
