@@ -26,22 +26,12 @@ Vhist vh 0 dc 0.9
 Vtest vt 0 dc 0.9
 Vsw sw 0 pwl(0 0 {tsw} 0 {tsw+50p} 1)
 Bin vin_src 0 V = v(vh)*(1 - v(sw)) + v(vt)*v(sw)
-* The pre-SR nodes under either netlist: the schematic pair names them xp.xsa.xlat.sn (and
-* so on), the extracted pair xp.xsa_xlat_sn. Each name has 1 Tohm to ground (the name that
-* is absent reads 0 V; the present one sees no load worth the name), and each probe
-* psn_a, prn_a, psn_b, prn_b is the sum of its two names.
-Rsa1 xp.xsa.xlat.sn 0 1e12
-Rsa2 xp.xsa_xlat_sn 0 1e12
-Rra1 xp.xsa.xlat.rn 0 1e12
-Rra2 xp.xsa_xlat_rn 0 1e12
-Rsb1 xp.xsb.xlat.sn 0 1e12
-Rsb2 xp.xsb_xlat_sn 0 1e12
-Rrb1 xp.xsb.xlat.rn 0 1e12
-Rrb2 xp.xsb_xlat_rn 0 1e12
-Bpsa psn_a 0 V = v(xp.xsa.xlat.sn) + v(xp.xsa_xlat_sn)
-Bpra prn_a 0 V = v(xp.xsa.xlat.rn) + v(xp.xsa_xlat_rn)
-Bpsb psn_b 0 V = v(xp.xsb.xlat.sn) + v(xp.xsb_xlat_sn)
-Bprb prn_b 0 V = v(xp.xsb.xlat.rn) + v(xp.xsb_xlat_rn)
+* The pre-SR nodes of both slices, copied to top-level probes that the control section
+* indexes by slice (benches/pair_run.py renames the schematic names for the extracted pair)
+Bpsa psn_a 0 V = v(xp.xsa.xlat.sn)
+Bpra prn_a 0 V = v(xp.xsa.xlat.rn)
+Bpsb psn_b 0 V = v(xp.xsb.xlat.sn)
+Bprb prn_b 0 V = v(xp.xsb.xlat.rn)
 
 .control
 * Vectors that outlive one analysis are made here, in the const plot, before the first

@@ -8,7 +8,7 @@ offset bench: residual input offset of both slices of the pair after auto-zero
 * 0.04 mV or less (nine steps). Slice A is searched with TA at 0.9 V (TL 0.875, TB 0.925 V), then slice B with TB at
 * 0.9 V (TA 0.875, TL 0.85 V), in one run, so under mismatch both slices of one sample are
 * measured. Prints vos_mv (slice A, the specification's figure) and vos_b_mv (slice B),
-* each with its sign.
+* each with its sign, and vos_worst_mv, the larger |vos| of the two.
 .include benches/inc/pair_fixture.sp
 Vin vin_src 0 dc 0.9
 
@@ -108,6 +108,8 @@ foreach s a b
 end
 echo "vos_mv = $&vos_a"
 echo "vos_b_mv = $&vos_b"
+let vos_worst = max(abs(vos_a), abs(vos_b))
+echo "vos_worst_mv = $&vos_worst"
 echo "bisection_steps = $&n"
 .endc
 .end

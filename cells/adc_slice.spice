@@ -16,18 +16,25 @@
 *     with the latch's 14 fF input, so A k k2 >= 7 there (preamp bench: 7.07; 6.83 with
 *     7 x 7 um). RL Coos is 1.5-2.4 ns; slot 2 only stores the small change since the last
 *     auto-zero, the preamp having recovered in slot 1 (memory bench).
-* Switches: six a slice. S_tap and S_amp on the Cin+ bottom plate pass 0.7-1.1 V: adc_tgate
-* (lvt pair). S_cm+ and S_cm- at the gates and S_oos+ and S_oos- at the latch-side plates
+* Switches: six a slice, and a seventh that never switches. S_tap and S_amp on the Cin+
+* bottom plate pass 0.7-1.1 V: adc_tgate (lvt pair); S_tapn, its replica, always on, feeds
+* Cin-'s bottom plate bn from TAP. S_cm+ and S_cm- at the gates and S_oos+ and S_oos- at the latch-side plates
 * only ever pass VCM = 1.1 V: adc_pswitch (lvt PMOS alone, no dummy).
 * Devices only, so that the drawn pair passes LVS: the estimated wire loads that schematic
 * benches need are in cells/adc_wires.spice (schematic only).
-* Named inner nets (probed by the benches and loaded by the wire estimates): bp (Cin+
-* bottom plate), gp gn (preamp gates), outp outn (preamp outputs), lp ln (latch inputs).
+* Named inner nets (probed by the benches and loaded by the wire estimates): bp and bn (Cin+
+* and Cin- bottom plates), gp gn (preamp gates), outp outn (preamp outputs), lp ln (latch inputs).
 .subckt adc_slice VDDA VSS VIN TAP VCM VBN VBNC VBL AZCM AZOOS AZTAP AMP LAT D
 XStap TAP bp AZTAP VDDA VSS adc_tgate
 XSamp VIN bp AMP   VDDA VSS adc_tgate
 XCinp gp bp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCinn gn TAP sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCinn gn bn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* S_tapn: a replica of S_tap, always on, between TAP and Cin-'s bottom plate bn, so the two
+* gates see the same network (Cin, a switch's Ron and junctions, the tap) when S_cm opens.
+* Without it S_cm's injection splits unequally between gp (Cin+ behind S_tap) and gn (Cin-
+* straight on the tap): +1.0 mV of nominal offset at tt on the pair (offset bench), -0.06 mV
+* with it. It never switches, so it injects nothing.
+XStapn TAP bn VDDA VDDA VSS adc_tgate
 XScmp gp VCM AZCM VDDA VSS adc_pswitch
 XScmn gn VCM AZCM VDDA VSS adc_pswitch
 XPRE VDDA VSS gp gn outp outn VBN VBNC adc_preamp

@@ -83,6 +83,7 @@ proc devcell {kind params} {
     return $name
 }
 proc place {cell x y} { if {$::dry} return; getcell $cell child 0 0 parent [g5 $x]um [g5 $y]um }
+proc place_h {cell x y} { if {$::dry} return; getcell $cell h child 0 0 parent [g5 $x]um [g5 $y]um }
 
 # ---- pins and channels ---------------------------------------------------------------
 # A pin: {net x y kind}; kind m1 (a gate pad), m2 (a source/drain via or resistor head),
@@ -189,19 +190,22 @@ proc segw {devs} {
     return $t
 }
 
-# MIM capacitor centred at (x, y); its top plate (metal4) and bottom-plate strip (metal4,
-# right side) leave on metal4 to the listed channels. Returns capm's y extent.
-proc mim {x y w l top bot} {
-    place [devcell sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]] $x $y
-    set xt [expr {$x - 0.73}]
-    set xb [expr {$x + $w / 2.0 + 0.67}]
-    foreach {xx hy spec} [list $xt [expr {$l/2.0 - 0.195}] $top $xb [expr {$l/2.0 + 0.14}] $bot] {
-        set net [lindex $spec 0]
-        foreach ch [lrange $spec 1 end] {
-            lassign $ch chn dir
-            set yy [expr {$y + ($dir eq "up" ? $hy : -$hy)}]
-            pin $chn $net $xx $yy m4
-        }
+# MIM capacitor at (x, y): the kit's cell, or its mirror image (flip 1) so that the
+# bottom-plate strip of a left-hand capacitor faces the slice's edge as its image's does.
+# Top plate (metal4) pins: {net {channel up|down x} ...}, anywhere along the plate;
+# the bottom-plate strip (metal4) leaves at its end: {net {channel up|down} ...}.
+proc mim {x y w l flip top bot} {
+    set name [devcell sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]]
+    if {$flip} {place_h $name $x $y} else {place $name $x $y}
+    set xb [expr {$x + ($flip ? -1 : 1) * ($w / 2.0 + 0.67)}]
+    set ht [expr {$l/2.0 - 0.195}]; set hb [expr {$l/2.0 + 0.14}]
+    foreach c [lrange $top 1 end] {
+        lassign $c chn dir xx
+        pin $chn [lindex $top 0] $xx [expr {$y + ($dir eq "up" ? $ht : -$ht)}] m4
+    }
+    foreach c [lrange $bot 1 end] {
+        lassign $c chn dir
+        pin $chn [lindex $bot 0] $xb [expr {$y + ($dir eq "up" ? $hb : -$hb)}] m4
     }
 }
 
@@ -216,16 +220,27 @@ proc res {x ylo w l} {
 # Each channel is a set of metal3 tracks between two rows. Pins come down or up on
 # metal1 (gates) or metal2 (sources, drains); a pin from above whose stub passes within
 # 0.46 um of another net's stub must sit on a higher track (left-edge packing under these
-# constraints). A net caught in a cycle gets a second track for its pins from below,
-# tied to the first by a metal4 jog. Capacitor plates (metal4) and resistor heads
-# (metal2, in the edge columns) join their net's first track.
+# constraints). A net caught in a cycle is split: its pins from below, then its gates,
+# get tracks of their own, each tied to the net's main track by a metal4 jog placed where
+# the two tracks overlap (or in the gap between them). Capacitor plates (metal4) and
+# resistor heads (metal2, in the edge columns) join their net's main track.
+# Symmetry: the slice is drawn as mirror images about its centre line, net for net
+# (gp for gn, lp for ln, ...: the pairs below). A net and its image that do not overlap
+# share one level, so each sees the same tracks and stubs beside and across it; nets
+# without an image keep their jogs 2.5 um from the metal4 of gp, gn, lp and ln.
+set pairs {gp gn outp outn lp ln enb_cmp enb_cmn enb_op enb_on xa xb la lb lan lbn sn rn}
+foreach {a b} $pairs { set MIR($a) $b; set MIR($b) $a }
+proc mir {n} { global MIR; if {[info exists MIR($n)]} {return $MIR($n)}; return $n }
+proc canon {n} { set m [mir $n]; if {[string compare $m $n] < 0} {return $m}; return $n }
+set sensitive {gp gn lp ln}
+# metal4 in use: {x y1 y2 sensitive}
 set m4used {}
 proc dget {d k} { if {[dict exists $d $k]} {return [dict get $d $k]}; return {} }
-proc m4free {x y1 y2} {
-    global m4used
-    foreach r $m4used {
-        lassign $r rx ry1 ry2
-        if {abs($rx - $x) < 0.72 && $y1 < $ry2 + 0.5 && $y2 > $ry1 - 0.5} {return 0}
+proc m4ok {used x y1 y2 keep} {
+    foreach r $used {
+        lassign $r rx ry1 ry2 rs
+        set cl [expr {($rs && $keep) ? 2.5 : 0.72}]
+        if {abs($rx - $x) < $cl && $y1 < $ry2 + 0.5 && $y2 > $ry1 - 0.5} {return 0}
     }
     return 1
 }
@@ -239,20 +254,35 @@ proc partof {net y kind ytop lvl} {
     } elseif {$lvl >= 2 && $kind eq "m1"} {return "$net#g"}
     return $net
 }
+proc netof {pt} { return [lindex [split [string trimright $pt ~] #] 0] }
 # the part of a net that carries its name out of the channel (full width for globals)
 proc mainpart {net parts} {
-    return [lindex [lsort [lmap q $parts {expr {[lindex [split $q #] 0] eq $net ? $q : [continue]}}]] 0]
+    return [lindex [lsort [lmap q $parts {expr {[netof $q] eq $net ? $q : [continue]}}]] 0]
 }
+# pins of a net are the mirror image of its image's pins
+proc mirrored {pins net} {
+    global Ws
+    set a [lsort -real [lmap p $pins {expr {[lindex $p 0] eq $net ? [lindex $p 1] : [continue]}}]]
+    set b [lsort -real [lmap p $pins {expr {[lindex $p 0] eq [mir $net] ? $Ws - [lindex $p 1] : [continue]}}]]
+    if {[llength $a] != [llength $b]} {return 0}
+    foreach u $a v $b { if {abs($u - $v) > 0.02} {return 0} }
+    return 1
+}
+# levels, jogs and spans of a channel's parts: {level jogs lvl}
 proc chan_assign {ch ytop} {
-    global pins globals Ws
+    global pins globals edgenets Ws m4used sensitive
     set P [dget $pins $ch]
+    set xm [expr {$Ws / 2.0}]
+    set sym [dict create]
+    foreach p $P { set net [lindex $p 0]; if {![dict exists $sym $net]} {dict set sym $net [mirrored $P $net]} }
     set lvl [dict create]
-    for {set round 0} {$round < 60} {incr round} {
+    set nomerge {}
+    for {set round 0} {$round < 80} {incr round} {
         set parts [dict create]
         set part_of {}
         foreach p $P {
             lassign $p net x y kind
-            set pt [partof $net $y $kind $ytop [dget $lvl $net]]
+            set pt [partof $net $y $kind $ytop [dget $lvl [canon $net]]]
             dict lappend parts $pt $x
             lappend part_of $pt
         }
@@ -269,44 +299,107 @@ proc chan_assign {ch ytop} {
                     (!$aup && !$bup && $ka eq "m1" && $kb eq "m2")} {dict lappend over $pb $pa}
             }
         }
+        # spans from the pins
         set span [dict create]
         dict for {pt xs} $parts {
-            set net [lindex [split $pt #] 0]
-            set all {}
-            dict for {q qx} $parts { if {[lindex [split $q #] 0] eq $net} {lappend all {*}$qx} }
+            set net [netof $pt]
             set main [expr {$pt eq [mainpart $net [dict keys $parts]]}]
+            set lo [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]
+            set hi [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $lo + 0.76)}]
             if {[lsearch $globals $net] >= 0 && $main} {
-                dict set span $pt [list -5 [expr {$Ws + 5}]]
-            } elseif {[lsearch $::edgenets $net] >= 0 && $main} {
-                dict set span $pt [list -5 [expr {[tcl::mathfunc::max {*}$all] + 0.2}]]
-            } else {
-                dict set span $pt [list [expr {[tcl::mathfunc::min {*}$all] - 0.2}] [expr {[tcl::mathfunc::max {*}$all] + 0.2}]]
+                set lo -5; set hi [expr {$Ws + 5}]
+            } elseif {[lsearch $edgenets $net] >= 0 && $main} {
+                set lo -5; set hi [expr {max($hi, $Ws - 1.0)}]
+            }
+            dict set span $pt [list $lo $hi]
+        }
+        # jogs: every other part of a net to its main part
+        set npt [llength [dict keys $parts]]
+        set cy1 [expr {$ytop - 0.7 * $npt - 1.5}]
+        set used $m4used
+        foreach p $P {
+            lassign $p net x y kind
+            if {$kind eq "m4"} { lappend used [list $x $cy1 $ytop [expr {$net in $sensitive}]] }
+        }
+        set jogs [dict create]
+        foreach pt [lsort [dict keys $parts]] {
+            set net [netof $pt]
+            set mp [mainpart $net [dict keys $parts]]
+            if {$pt eq $mp} continue
+            lassign [dict get $span $pt] a1 a2
+            lassign [dict get $span $mp] b1 b2
+            set x0 [expr {round((max($a1, $b1) + min($a2, $b2)) * 10) / 20.0}]
+            set sg [expr {$x0 > $xm + 0.01 ? -1 : 1}]
+            set keep [expr {![dict get $sym $net]}]
+            for {set k 0} {$k < 4000} {incr k} {
+                set x [expr {$x0 + $sg * (($k % 2) ? -1 : 1) * (($k + 1) / 2) * 0.05}]
+                if {[m4ok $used $x $cy1 $ytop $keep]} break
+            }
+            lappend used [list $x $cy1 $ytop [expr {$net in $sensitive}]]
+            dict set jogs $pt $x
+            dict set span $pt [list [expr {min($a1, $x - 0.2)}] [expr {max($a2, $x + 0.2)}]]
+            dict set span $mp [list [expr {min($b1, $x - 0.2)}] [expr {max($b2, $x + 0.2)}]]
+        }
+        # groups: a part and its image's part share a level where they do not overlap
+        set grp [dict create]
+        dict for {pt sp} $span {
+            set net [netof $pt]
+            set suf [string range $pt [string length $net] end]
+            set m [mir $net]
+            set g $pt
+            if {$m ne $net && [dict exists $span $m$suf] && [lsearch $nomerge [canon $net]$suf] < 0} {
+                lassign $sp a1 a2; lassign [dict get $span $m$suf] b1 b2
+                if {$a2 + 0.6 < $b1 || $b2 + 0.6 < $a1} { set g "[canon $net]$suf~" }
+            }
+            dict set grp $pt $g
+        }
+        set gspan [dict create]
+        dict for {pt g} $grp {
+            lassign [dict get $span $pt] a1 a2
+            if {[dict exists $gspan $g]} {
+                lassign [dict get $gspan $g] b1 b2
+                set a1 [expr {min($a1, $b1)}]; set a2 [expr {max($a2, $b2)}]
+            }
+            dict set gspan $g [list $a1 $a2]
+        }
+        set gover [dict create]
+        set clash {}
+        dict for {pb pas} $over {
+            set gb [dict get $grp $pb]
+            foreach pa $pas {
+                set ga [dict get $grp $pa]
+                if {$ga ne $gb} { dict lappend gover $gb $ga } else { lappend clash [string trimright $gb ~] }
             }
         }
+        if {[llength $clash]} { lappend nomerge {*}$clash; continue }
         set level [dict create]
         set n 0
-        set left [lsort [dict keys $parts]]
+        set left [lsort [dict keys $gspan]]
         while {[llength $left] > 0} {
             set ready {}
-            foreach pt $left {
+            foreach g $left {
                 set ok 1
-                foreach q [dget $over $pt] { if {![dict exists $level $q]} {set ok 0} }
-                if {$ok} {lappend ready [list $pt {*}[dict get $span $pt]]}
+                foreach q [dget $gover $g] { if {![dict exists $level $q]} {set ok 0} }
+                if {$ok} {lappend ready [list $g {*}[dict get $gspan $g]]}
             }
             if {[llength $ready] == 0} break
             set end -1e9
             foreach r [lsort -real -index 1 $ready] {
-                lassign $r pt x1 x2
-                if {$x1 > $end + 0.6} { dict set level $pt $n; set end $x2 }
+                lassign $r g x1 x2
+                if {$x1 > $end + 0.6} { dict set level $g $n; set end $x2 }
             }
-            set left [lmap pt $left {expr {[dict exists $level $pt] ? [continue] : $pt}}]
+            set left [lmap g $left {expr {[dict exists $level $g] ? [continue] : $g}}]
             incr n
         }
-        if {[llength $left] == 0} {return $level}
-        # raise the split level of the first stuck net that can still be split
+        if {[llength $left] == 0} {
+            set plevel [dict create]
+            dict for {pt g} $grp { dict set plevel $pt [dict get $level $g] }
+            return [list $plevel $jogs $lvl]
+        }
+        # raise the split level of the first stuck net (with its image) that can still split
         set done 0
-        foreach pt $left {
-            set net [lindex [split $pt #] 0]
+        foreach g $left {
+            set net [canon [netof $g]]
             set l0 [dget $lvl $net]; if {$l0 eq ""} {set l0 0}
             while {$l0 < 3 && !$done} {
                 incr l0
@@ -323,163 +416,164 @@ proc chan_assign {ch ytop} {
 }
 # draw channel ch, first track at y0; returns the number of tracks
 proc chan_draw {ch y0 ytop} {
-    global pins globals Ws tracky m4used
-    set level [chan_assign $ch $ytop]
+    global pins globals edgenets Ws tracky m4used sensitive
+    lassign [chan_assign $ch $ytop] level jogs lvl
     set ty [dict create]
-    set nets [dict create]
-    dict for {pt lv} $level {
-        dict set ty $pt [expr {round($y0 * 100) / 100.0 - 0.7 * $lv}]
-        dict lappend nets [lindex [split $pt #] 0] $pt
-    }
+    dict for {pt lv} $level { dict set ty $pt [expr {round($y0 * 100) / 100.0 - 0.7 * $lv}] }
     set xs [dict create]
     foreach p [dget $pins $ch] {
         lassign $p net x y kind
-        # the part this pin joined
-        set pt ""
-        foreach l {0 1 2 3} { set q [partof $net $y $kind $ytop $l]; if {[dict exists $ty $q] && [lsearch [dict get $nets $net] $q] >= 0} {set pt $q} }
-        if {$kind ni {m1 m2}} {set pt [lindex [lsort [dict get $nets $net]] 0]}
+        set pt [partof $net $y $kind $ytop [dget $lvl [canon $net]]]
         set t [dict get $ty $pt]
         dict lappend xs $pt $x
         switch $kind {
             m1 { vwire m1 $x $y $t 0.26; stack $x $t 1 3 }
             m2 { vwire m2 $x $y $t 0.26; stack $x $t 2 3 }
             r  { vwire m2 $x $y $t 0.26; stack $x $t 2 3 }
-            m4 { vwire m4 $x $y $t 0.34; stack $x $t 3 4; lappend m4used [list $x [expr {min($y,$t)}] [expr {max($y,$t)}]] }
+            m4 { vwire m4 $x $y $t 0.34; stack $x $t 3 4
+                 lappend m4used [list $x [expr {min($y,$t)}] [expr {max($y,$t)}] [expr {$net in $sensitive}]] }
         }
     }
-    dict for {net pts} $nets {
-        if {[llength $pts] < 2} continue
-        set tys [lmap q $pts {dict get $ty $q}]
-        set t1 [tcl::mathfunc::min {*}$tys]; set t2 [tcl::mathfunc::max {*}$tys]
-        set all {}
-        foreach q $pts { lappend all {*}[dget $xs $q] }
-        set lo [tcl::mathfunc::min {*}$all]; set hi [tcl::mathfunc::max {*}$all]
-        set x0 [expr {round(($lo + $hi) * 10) / 20.0}]
-        for {set k 0} {$k < 2000} {incr k} {
-            set x [expr {$x0 + (($k % 2) ? -1 : 1) * (($k + 1) / 2) * 0.05}]
-            if {[m4free $x $t1 $t2]} break
-        }
-        lappend m4used [list $x $t1 $t2]
+    dict for {pt x} $jogs {
+        set mp [mainpart [netof $pt] [dict keys $level]]
+        set t1 [dict get $ty $pt]; set t2 [dict get $ty $mp]
         vwire m4 $x $t1 $t2 0.34
-        foreach q $pts { stack $x [dict get $ty $q] 3 4; dict lappend xs $q $x }
+        stack $x $t1 3 4; stack $x $t2 3 4
+        dict lappend xs $pt $x; dict lappend xs $mp $x
+        lappend m4used [list $x [expr {min($t1,$t2)}] [expr {max($t1,$t2)}] [expr {[netof $pt] in $sensitive}]]
     }
     dict for {pt xl} $xs {
         set t [dict get $ty $pt]
-        set net [lindex [split $pt #] 0]
+        set net [netof $pt]
         set main [expr {$pt eq [mainpart $net [dict keys $level]]}]
+        set x1 [expr {[tcl::mathfunc::min {*}$xl] - 0.17}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xl] + 0.17, $x1 + 0.7)}]
         if {[lsearch $globals $net] >= 0 && $main} {
-            hwire m3 $t 0 $Ws 0.4
-        } elseif {[lsearch $::edgenets $net] >= 0 && $main} {
-            hwire m3 $t 0 [expr {[tcl::mathfunc::max {*}$xl] + 0.17}] 0.4
-        } else {
-            set x1 [expr {[tcl::mathfunc::min {*}$xl] - 0.17}]
-            set x2 [expr {max([tcl::mathfunc::max {*}$xl] + 0.17, $x1 + 0.7)}]
-            hwire m3 $t $x1 $x2 0.4
+            set x1 0; set x2 $Ws
+        } elseif {[lsearch $edgenets $net] >= 0 && $main} {
+            set x1 0; set x2 [expr {max($x2, $Ws - 1.03)}]
         }
+        hwire m3 $t $x1 $x2 0.4
         if {$main} {dict set tracky $ch $net $t}
+        if {$::dbg && !$::dry} {puts [format "TRK %s %2d %-10s %8.2f %6.2f %6.2f" $ch [dict get $level $pt] $pt $t $x1 $x2]}
     }
     return [expr {[tcl::mathfunc::max {*}[dict values $level]] + 1}]
 }
+if {![info exists dbg]} {set dbg 0}
 
 # ---- slice ---------------------------------------------------------------------------
 set cur adc_slice
 load adc_slice -silent
+set xm [expr {$Ws / 2.0}]
 # switch devices: {name type w l nf diffs gates}
 proc inv_p {nm en enb} { global iv_wp iv_l; list $nm p $iv_wp $iv_l 1 [list $enb VDDA!r] [list $en] }
 proc inv_n {nm en enb} { global iv_wn iv_l; list $nm n $iv_wn $iv_l 1 [list $enb VSS!r] [list $en] }
 proc swp {nm a b enb} { global sw_wp sw_lp; list $nm pl [expr {$sw_wp/2.0}] $sw_lp 2 [list $a $b $a] [list $enb $enb] }
+proc dp {nm type w l d g} { list $nm $type $w $l 1 $d [list $g] }
+# the mirror image of a row segment that starts at x: {x' devices'}, nets exchanged
+proc mseg {x devs} {
+    global Ws
+    set out {}
+    foreach d [lreverse $devs] {
+        lassign $d nm type w l nf diffs gates
+        lappend out [list ${nm}_m $type $w $l $nf [lreverse [lmap n $diffs {mir $n}]] [lreverse [lmap n $gates {mir $n}]]]
+    }
+    return [list [expr {$Ws - $x - [segw $devs]}] $out]
+}
 
+# P1 / N1: S_tap and S_amp (the + side only) at the left; S_cm+ and its inverter left of
+# the centre line, S_cm- and its inverter their image. The gp and gn pins of S_cm sit
+# above the plates of Cin+ and Cin-, 3 um clear of the S_tap/S_amp group.
 set P1L [list [inv_p tapip AZTAP enb_tap] [swp tapp TAP bp enb_tap] [swp ampp VIN bp enb_amp] [inv_p ampip AMP enb_amp]]
-set P1C [list [inv_p cmpip AZCM enb_cmp] [swp cmpp VCM gp enb_cmp] [swp cmnp VCM gn enb_cmn] [inv_p cmnip AZCM enb_cmn]]
 set N1L [list [inv_n tapin AZTAP enb_tap] [list tapn nl $tg_wn $tg_ln 1 {TAP bp} {AZTAP}] \
               [list ampn nl $tg_wn $tg_ln 1 {bp VIN} {AMP}] [inv_n ampin AMP enb_amp]]
-set N1C [list [inv_n cmpin AZCM enb_cmp] [inv_n cmnin AZCM enb_cmn]]
+set xScm 16.4
+set P1C [list [swp cmpp VCM gp enb_cmp] [inv_p cmpip AZCM enb_cmp]]
+set N1C [list [inv_n cmpin AZCM enb_cmp]]
+set xgp [expr {$xScm + [segw [lrange $P1C 0 0]] / 2.0}]
+set xN1C [expr {$xScm + [segw [lrange $P1C 0 0]]}]
 
+# N2: tail and cascode halves either side of the input pair, mirror images. The pair:
+# dummy, gp x4, dummy, gn x4, dummy (fingers sharing a drain belong to one device), so
+# that gp and gn are mirror images too; its offset is stored on Coos with the rest.
 set pf [expr {$pa_w / 4.0}]
-set N2 [list \
-    [list mc n [expr {$mc_w/10.0}] $mc_l 10 {T S T S T S T S T S T} [lrepeat 10 VBNC]] \
-    [list pair nl $pf $pa_l 10 {S S outn S outp S outp S outn S S} \
-        {S gp gp gn gn gn gn gp gp S}] \
-    [list mt n [expr {$mt_w/10.0}] $mt_l 10 {VSS!r T VSS!r T VSS!r T VSS!r T VSS!r T VSS!r} [lrepeat 10 VBN]]]
+set N2h [list \
+    [list mt n [expr {$mt_w/10.0}] $mt_l 5 {VSS!r T VSS!r T VSS!r T} [lrepeat 5 VBN]] \
+    [list mc n [expr {$mc_w/10.0}] $mc_l 5 {T S T S T S} [lrepeat 5 VBNC]]]
+set Npair [list pair nl $pf $pa_l 11 {S S outn S outn S S outp S outp S S} {S gp gp gp gp S gn gn gn gn S}]
 
-proc dp {nm type w l d g} { list $nm $type $w $l 1 $d [list $g] }
-set P2 [list \
-    [inv_p oopip AZOOS enb_op] [swp oopp VCM lp enb_op] \
-    [dp li2 p 1.3 0.15 {latb VDDA!r} LAT] [dp ld2 p 0.42 0.3 {latd VDDA!r} latb] \
-    [dp oa4 p 1.3 0.15 {sn VDDA!r} lan] [dp oa2 p 0.42 0.5 {lan VDDA!r} la] \
+# P2 / N3: S_oos+ and its inverter, then the xa/la half of the latch, left of the centre
+# line; S_oos- and the xb/lb half their image. Between the halves: W1 and W2 (one
+# two-finger device each, on the centre line) with the strobe and delay inverters,
+# the tail, the foot and the SR latch.
+set P2h [list [inv_p oopip AZOOS enb_op] [swp oopp VCM lp enb_op] \
     [dp pra p 0.84 0.15 {la VDDA!r} LAT] [dp w3a pl $w3_w $w3_l {xa la} latb] \
+    [dp oa2 p 0.42 0.5 {lan VDDA!r} la] [dp oa4 p 1.3 0.15 {sn VDDA!r} lan]]
+set P2c [list [dp li2 p 1.3 0.15 {latb VDDA!r} LAT] [dp ld2 p 0.42 0.3 {latd VDDA!r} latb] \
+    [dp s1 p 1.5 0.15 {D VDDA!r} sn] \
     [list w1 pl $w1_w $w1_l 2 {xa VDDA!r xb} {xb xa}] \
-    [dp w3b pl $w3_w $w3_l {lb xb} latb] [dp prb p 0.84 0.15 {VDDA!r lb} LAT] \
-    [dp ob2 p 0.42 0.5 {VDDA!r lbn} lb] [dp ob4 p 1.3 0.15 {VDDA!r rn} lbn] \
-    [dp s1 p 1.5 0.15 {D VDDA!r} sn] [dp s2 p 1.5 0.15 {VDDA!r D} db] \
-    [dp r1 p 0.75 0.15 {db VDDA!r} rn] [dp r2 p 0.75 0.15 {VDDA!r db} D] \
-    [swp oonp VCM ln enb_on] [inv_p oonip AZOOS enb_on]]
-set N3 [list \
-    [inv_n oopin AZOOS enb_op] [dp li1 n 0.65 0.15 {latb VSS!r} LAT] [dp ld1 n 0.42 0.15 {latd VSS!r} latb] \
-    [dp oa3 n 0.65 0.15 {sn VSS!r} lan] [dp oa1 n 0.42 0.15 {lan VSS!r} la] \
-    [dp ft n 2 0.15 {ft VSS!r} latd] \
-    [list w2 n [expr {$w2_w/2.0}] $w2_l 4 {la ft lb ft la} {lb la la lb}] \
-    [list inp n [expr {$la_w/2.0}] $la_l 4 {xa s xb s xa} {lp ln ln lp}] \
-    [dp lt n $lt_w $lt_l {s VSS!r} VBL] \
-    [dp ob1 n 0.42 0.15 {VSS!r lbn} lb] [dp ob3 n 0.65 0.15 {VSS!r rn} lbn] \
-    [dp s3 n 1.5 0.15 {D ns1} sn] [dp s4 n 1.5 0.15 {ns1 VSS!r} db] \
-    [dp r3 n 0.75 0.15 {db nr1} rn] [dp r4 n 0.75 0.15 {nr1 VSS!r} D] \
-    [inv_n oonin AZOOS enb_on]]
+    [dp s2 p 1.5 0.15 {VDDA!r D} db] [dp r1 p 0.75 0.15 {db VDDA!r} rn] [dp r2 p 0.75 0.15 {VDDA!r db} D]]
+set N3h [list [inv_n oopin AZOOS enb_op] [list inp n [expr {$la_w/2.0}] $la_l 2 {s xa s} {lp lp}] \
+    [dp oa1 n 0.42 0.15 {lan VSS!r} la] [dp oa3 n 0.65 0.15 {sn VSS!r} lan]]
+set N3c [list [dp s3 n 1.5 0.15 {D ns1} sn] [dp s4 n 1.5 0.15 {ns1 VSS!r} db] \
+    [dp li1 n 0.65 0.15 {latb VSS!r} LAT] [dp ft n 2 0.15 {ft VSS!r} latd] \
+    [list w2 n $w2_w $w2_l 2 {la ft lb} {lb la}] \
+    [dp lt n $lt_w $lt_l {s VSS!r} VBL] [dp ld1 n 0.42 0.15 {latd VSS!r} latb] \
+    [dp r4 n 0.75 0.15 {nr1 VSS!r} D] [dp r3 n 0.75 0.15 {db nr1} rn]]
+# one row: half, centre, image of the half, centred on the slice
+proc symrow {half centre} {
+    global xm
+    set x0 [expr {$xm - [segw $centre] / 2.0 - [segw $half]}]
+    set xc [expr {$xm - [segw $centre] / 2.0}]
+    return [list [list $x0 $half] [list $xc $centre] [mseg $x0 $half]]
+}
+set P2segs [symrow $P2h $P2c]
+set N3segs [symrow $N3h $N3c]
+set xlp [expr {[lindex $P2segs 0 0] + [segw [lrange $P2h 0 0]] + [segw [lrange $P2h 1 1]] / 2.0}]
 
 # x placement: the main region between the resistor columns
 set xL 6.2
-set xR [expr {$Ws - 6.2}]
-set xm [expr {$Ws / 2.0}]
-
-# vertical plan, top down: each channel is sized from the nets its rows bring
 
 foreach pass {dry real} {
 set dry [expr {$pass eq "dry"}]
 set pins [dict create]; set rails {}; set tracky [dict create]
-set m4used {{0.5 -1000 1000} {1.2 -1000 1000}}
+set m4used {{0.5 -1000 1000 0} {1.2 -1000 1000 0}}
 foreach ch {ch1 ch2 ch3} { set h($ch) [expr {$dry ? 0 : ($ntr($ch) - 1) * 0.7 + 0.9}] }
 set h2 [expr {$dry ? 0 : ($ntr(ch2) - 1) * 0.7}]
 
-set y 0
 set top 0
 # P1: rail on top
 set yP1 [expr {$top - 0.6}]
-set x0c [expr {$xm - [segw $P1C] / 2.0}]
-set yP1b [mosrow ch1 top $yP1 [list [list $xL $P1L] [list $x0c $P1C]]]
+set yP1b [mosrow ch1 top $yP1 [list [list $xL $P1L] [list $xScm $P1C] [mseg $xScm $P1C]]]
 set ch1top [expr {$yP1b}]
 set ch1t0 [expr {$ch1top - 0.45}]
 set yN1t [expr {$ch1top - $h(ch1)}]
 set yN1r [expr {$yN1t - [rowG [concat $N1L $N1C]]}]
-mosrow ch1 bot $yN1r [list [list $xL $N1L] [list [expr {$xm - [segw $N1C] / 2.0}] $N1C]]
-# C1: capacitors, capm top 1.5 um below N1's rail band
+mosrow ch1 bot $yN1r [list [list $xL $N1L] [list $xN1C $N1C] [mseg $xN1C $N1C]]
+# C1: Cin+ (mirrored cell) and CN1 left, CN2 and Cin- right; capm top 1.5 um below N1
 set yC1 [expr {$yN1r - 1.0 - $cin / 2.0}]
-set cgap 3.2
-set xCinp [expr {$xm - $cgap - $cn - $cgap - $cin / 2.0 + 0.73 - $cn/2.0}]
-set xCNp  [expr {$xm - $cgap / 2.0 - $cn / 2.0 + 0.73}]
-set xCNn  [expr {$xm + $cgap / 2.0 + $cn / 2.0 + 0.73}]
-set xCinn [expr {$xm + $cgap / 2.0 + $cn + $cgap + $cin / 2.0 + 0.73}]
-mim $xCinp $yC1 $cin $cin {gp {ch1 up} {ch2 down}} {bp {ch1 up}}
-mim $xCinn $yC1 $cin $cin {gn {ch1 up} {ch2 down}} {TAP {ch1 up}}
-mim $xCNp  $yC1 $cn $cn {gp {ch2 down}} {outp {ch2 down}}
-mim $xCNn  $yC1 $cn $cn {gn {ch2 down}} {outn {ch2 down}}
+set xCin [expr {$xgp - 5.0}]
+set xCN [expr {$xm - 4.0}]
+mim $xCin $yC1 $cin $cin 1 [list gp [list ch1 up $xgp] [list ch2 down $xgp]] {bp {ch1 up}}
+mim [expr {$Ws - $xCin}] $yC1 $cin $cin 0 [list gn [list ch1 up [expr {$Ws - $xgp}]] [list ch2 down [expr {$Ws - $xgp}]]] {TAP {ch1 up}}
+mim $xCN $yC1 $cn $cn 1 [list gp [list ch2 down [expr {$xCN + 0.73}]]] {outp {ch2 down}}
+mim [expr {$Ws - $xCN}] $yC1 $cn $cn 0 [list gn [list ch2 down [expr {$Ws - $xCN - 0.73}]]] {outn {ch2 down}}
 set ch2t0 [expr {$yC1 - $cin / 2.0 - 1.7}]
 set yN2t [expr {$ch2t0 - $h2 - 0.45}]
-set yN2r [expr {$yN2t - [rowG $N2]}]
-set xN2 [expr {$xm - [segw [lrange $N2 0 0]] - [segw [lrange $N2 1 1]] / 2.0}]
-mosrow ch2 bot $yN2r [list [list $xN2 $N2]]
-# C2: Coos
+set yN2r [expr {$yN2t - [rowG [concat $N2h [list $Npair]]]}]
+set xN2 [expr {$xm - [segw [list $Npair]] / 2.0 - [segw $N2h]}]
+mosrow ch2 bot $yN2r [list [list $xN2 [concat $N2h [list $Npair]]] [mseg $xN2 $N2h]]
+# C2: Coos+ (mirrored cell) above S_oos+, Coos- its image
 set yC2 [expr {$yN2r - 1.0 - $coos / 2.0}]
-set xCop [expr {$xm - 2.0 - $coos / 2.0 + 0.73 - 1.0}]
-set xCon [expr {$xm + 2.0 + $coos / 2.0 + 0.73 - 1.0}]
-mim $xCop $yC2 $coos $coos {lp {ch3 down}} {outp {ch2 up}}
-mim $xCon $yC2 $coos $coos {ln {ch3 down}} {outn {ch2 up}}
+mim $xlp $yC2 $coos $coos 1 [list lp [list ch3 down $xlp]] {outp {ch2 up}}
+mim [expr {$Ws - $xlp}] $yC2 $coos $coos 0 [list ln [list ch3 down [expr {$Ws - $xlp}]]] {outn {ch2 up}}
 # P2 / ch3 / N3
 set yP2 [expr {$yC2 - $coos / 2.0 - 1.0}]
-set yP2b [mosrow ch3 top $yP2 [list [list $xL $P2]]]
+set yP2b [mosrow ch3 top $yP2 $P2segs]
 set ch3t0 [expr {$yP2b - 0.45}]
 set yN3t [expr {$yP2b - $h(ch3)}]
-set yN3r [expr {$yN3t - [rowG $N3]}]
-mosrow ch3 bot $yN3r [list [list $xL $N3]]
+set yN3r [expr {$yN3t - [rowG [concat $N3h $N3c]]}]
+mosrow ch3 bot $yN3r $N3segs
 set ybot [expr {$yN3r - 0.5}]
 
 # load resistors in the edge columns: signal head next to its track, supply head on m2

@@ -11,6 +11,7 @@
 * pre-SR nodes are v(xp.xsa.xlat.sn), v(xp.xsa.xlat.rn) and likewise under xp.xsb.
 * On the schematic pair, estimated wire loads sit on its inner nets (pair_levels.sp).
 .include benches/inc/pair_levels.sp
+.include cells/adc_bias.spice
 .include benches/inc/logic.sp
 .include benches/inc/phases_ideal.sp
 

@@ -3,6 +3,7 @@
 * (schematic only) of 220 fF a line (about 8 fF of switch and latch gates a slice and
 * 0.1 pF of wire). Used by the phase-timing deck and by benches that need every edge
 * simulated (a reset in mid-run).
+.include cells/adc_phgen.spice
 Vddph vddph 0 {vdd}
 XPH vddph 0 azr oosr ampr latr park azcm azoos aztap amp lat adc_phgen
 Cl1 azcm 0 220f
