@@ -4,17 +4,25 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/adc_pair.tcl
 # writes build/layout/adc_pair.gds (run from the project root; `make layout`).
 #
-# Floorplan of one slice (slice A; slice B is its mirror image about their common edge):
-#   P1  PMOS of the six switches' first four (S_tap, S_amp, S_cm+, S_cm-), rail on top
-#   ch1 their routing channel (all pins of P1 and N1 face it)
+# Floorplan of one slice (slice A; slice B is its mirror image about their common edge).
+# Each slice is itself drawn as mirror images about its centre line, net for net (gp for
+# gn, lp for ln, outp for outn, bp for bn, ...), so that every phase line and every other
+# switching net couples alike into the two sides of the preamp gates and the latch inputs:
+#   P1  S_tap, S_amp (left); S_cm+ | S_cm- on either side of the centre line; S_tapn
+#       (the always-on replica of S_tap) at S_tap's image; each with its inverter; rail on top
+#   ch1 their routing channel (all pins of P1 and N1 face it); VSS shields on metal4 keep
+#       S_amp's enable line off gp (S_amp has no image)
 #   N1  NMOS of those switches, rail below
-#   C1  Cin+, CN1 | CN2, Cin-            (MIM, one orientation)
-#   ch2 preamp channel: gp gn on the tops of Cin, the pair's drains, source, tail
-#   N2  preamp: cascode, pair (dummy A A B B B B A A dummy), tail
-#   C2  Coos+ | Coos-                      (MIM, one orientation)
-#   P2  S_oos PMOS and the latch's PMOS, rail on top
+#   C1  Cin+ and CN1 (mirrored cells) | CN2 and Cin-: bottom-plate strips outwards
+#   ch2 preamp channel: gp gn, the pair's drains, source, tail
+#   N2  preamp: tail and cascode halves either side of the pair
+#       (dummy, gp x4, dummy, gn x4, dummy)
+#   C2  Coos+ (mirrored cell) | Coos-, each over its S_oos
+#   P2  S_oos+ and its inverter, the xa/la half of the latch's PMOS | their image; W1, the
+#       strobe and delay inverters and the SR latch's PMOS between; rail on top
 #   ch3 latch channel
-#   N3  latch NMOS: input pair A B B A, W2 pair A B B A, logic; rail below
+#   N3  the same for the NMOS: S_oos inverters, the input devices under S_oos, the
+#       buffers | their image; W2, tail, foot, inverters and SR latch between; rail below
 # The load resistors stand in columns at the slice's edges (RP, RLA left; RN, RLB right).
 # Routing: device pins leave on metal1 (gates) or metal2 (sources/drains) straight to a
 # metal3 track in their channel (track order from the stubs' clearances, see chan_assign);
@@ -23,18 +31,18 @@
 # so LVS drops them as shorted devices.
 
 # ---- sizes (um): one edit each; they must agree with the cells' SPICE ----------------
-set tg_wn 7;    set tg_ln 0.15    ;# S_tap/S_amp NMOS (adc_tgate XMN), one finger
+set tg_wn 7;    set tg_ln 0.15    ;# S_tap/S_amp/S_tapn NMOS (adc_tgate XMN), one finger
 set sw_wp 10;   set sw_lp 0.35    ;# switch PMOS (adc_tgate/adc_pswitch XMP), two fingers
 set iv_wn 1;    set iv_wp 2;  set iv_l 0.15   ;# EN_B inverters
 set pa_w 12;    set pa_l 0.25     ;# preamp input pair, four fingers a device
-set mc_w 60;    set mc_l 0.5      ;# cascode, ten fingers
-set mt_w 60;    set mt_l 1        ;# tail, ten fingers
+set mc_w 60;    set mc_l 0.5      ;# cascode, two devices of five fingers
+set mt_w 60;    set mt_l 1        ;# tail, two devices of five fingers
 set rp_l 36;    set rl_l 40;  set r_w 0.69   ;# preamp and latch loads (res_high_po)
 set cin 10;     set coos 8;   set cn 1.3     ;# MIM sides
 set lu_w 5.73;  set lu_l 5.77; set lu_n 16    ;# ladder unit: parallel strips
 set la_w 4;     set la_l 0.4      ;# latch input pair, two fingers a device
-set w2_w 2;     set w2_l 0.3      ;# W2 cross pair, two fingers a device
-set w1_w 1.5;   set w1_l 0.5      ;# W1 cross pair (lvt PMOS)
+set w2_w 2;     set w2_l 0.3      ;# W2 cross pair, one finger a device
+set w1_w 1.5;   set w1_l 0.5      ;# W1 cross pair (lvt PMOS), one finger a device
 set w3_w 1;     set w3_l 0.35     ;# W3 isolation (lvt PMOS)
 set lt_w 3;     set lt_l 1        ;# latch tail
 set Ws 51                         ;# slice width; slice B is mirrored about x = Ws
@@ -91,7 +99,12 @@ proc place_h {cell x y} { if {$::dry} return; getcell $cell h child 0 0 parent [
 set pins [dict create]
 proc pin {ch net x y kind} {
     global pins
-    dict lappend pins $ch [list $net $x $y $kind]
+    # net@x: a cross-coupled gate, joined to its net by a part of its own (see partof)
+    if {[string match *@x $net]} {
+        dict lappend pins $ch [list [string range $net 0 end-2] $x $y $kind x]
+    } else {
+        dict lappend pins $ch [list $net $x $y $kind]
+    }
 }
 set globals {VIN VCM VBN VBNC VBL AZCM AZOOS AZTAP AMP LAT}
 set edgenets {TAP D}   ;# per slice: their first track runs to the slice's outer edge
@@ -151,12 +164,18 @@ proc mosrow {ch rail yrail segs} {
             for {set j 0} {$j <= $nf} {incr j} {
                 set sx [expr {$xc + ($j - $nf / 2.0) * $dx}]
                 set net [lindex $diffs $j]
-                if {[string match *!r $net]} {
+                if {[string match *!r* $net]} {
                     set sy [expr {$yc - $sgn * ($w / 2.0 - 0.16)}]
                     via via1 $sx $sy
                     vwire m2 $sx $sy $yrail 0.26
                     via via1 $sx $yrail
-                } else {
+                }
+                if {[string match *!rp $net]} {
+                    # also a pin: the supply taken into the channel
+                    set sy [expr {$yc + $sgn * ($w / 2.0 - 0.16)}]
+                    via via1 $sx $sy
+                    pin $ch [string range $net 0 end-3] $sx $sy m2
+                } elseif {![string match *!r $net]} {
                     set sy [expr {$yc + $sgn * ($w / 2.0 - 0.16)}]
                     via via1 $sx $sy
                     pin $ch $net $sx $sy m2
@@ -228,7 +247,7 @@ proc res {x ylo w l} {
 # (gp for gn, lp for ln, ...: the pairs below). A net and its image that do not overlap
 # share one level, so each sees the same tracks and stubs beside and across it; nets
 # without an image keep their jogs 2.5 um from the metal4 of gp, gn, lp and ln.
-set pairs {gp gn outp outn lp ln enb_cmp enb_cmn enb_op enb_on xa xb la lb lan lbn sn rn}
+set pairs {bp bn enb_tap enb_tapn gp gn outp outn lp ln enb_cmp enb_cmn enb_op enb_on xa xb la lb lan lbn sn rn}
 foreach {a b} $pairs { set MIR($a) $b; set MIR($b) $a }
 proc mir {n} { global MIR; if {[info exists MIR($n)]} {return $MIR($n)}; return $n }
 proc canon {n} { set m [mir $n]; if {[string compare $m $n] < 0} {return $m}; return $n }
@@ -246,7 +265,8 @@ proc m4ok {used x y1 y2 keep} {
 }
 # the part of a net that a pin joins; lvl 1 gives the pins from below their own track,
 # lvl 2 also the gates from above, lvl 3 also the gates from below
-proc partof {net y kind ytop lvl} {
+proc partof {net y kind ytop lvl {flag ""}} {
+    if {$flag eq "x"} {return "$net#x"}
     if {$kind ni {m1 m2}} {return $net}
     if {$y < $ytop - 0.01} {
         if {$lvl >= 3 && $kind eq "m1"} {return "$net#h"}
@@ -281,8 +301,8 @@ proc chan_assign {ch ytop} {
         set parts [dict create]
         set part_of {}
         foreach p $P {
-            lassign $p net x y kind
-            set pt [partof $net $y $kind $ytop [dget $lvl [canon $net]]]
+            lassign $p net x y kind flag
+            set pt [partof $net $y $kind $ytop [dget $lvl [canon $net]] $flag]
             dict lappend parts $pt $x
             lappend part_of $pt
         }
@@ -323,22 +343,40 @@ proc chan_assign {ch ytop} {
         }
         set jogs [dict create]
         foreach pt [lsort [dict keys $parts]] {
+            if {[dict exists $jogs $pt]} continue
             set net [netof $pt]
             set mp [mainpart $net [dict keys $parts]]
             if {$pt eq $mp} continue
             lassign [dict get $span $pt] a1 a2
             lassign [dict get $span $mp] b1 b2
-            set x0 [expr {round((max($a1, $b1) + min($a2, $b2)) * 10) / 20.0}]
-            set sg [expr {$x0 > $xm + 0.01 ? -1 : 1}]
+            set x0 [expr {(max($a1, $b1) + min($a2, $b2)) / 2.0}]
+            # a net with an image: its jog and the image's, mirror images, placed together
+            set suf [string range $pt [string length $net] end]
+            set im [mir $net]$suf
+            set twin [expr {[dict get $sym $net] && $im ne $pt && [dict exists $parts $im]}]
+            if {$x0 > $xm} {
+                set x0 [expr {$Ws - round(($Ws - $x0) * 20) / 20.0}]; set sg -1
+            } else {
+                set x0 [expr {round($x0 * 20) / 20.0}]; set sg 1
+            }
             set keep [expr {![dict get $sym $net]}]
             for {set k 0} {$k < 4000} {incr k} {
                 set x [expr {$x0 + $sg * (($k % 2) ? -1 : 1) * (($k + 1) / 2) * 0.05}]
-                if {[m4ok $used $x $cy1 $ytop $keep]} break
+                if {![m4ok $used $x $cy1 $ytop $keep]} continue
+                if {$twin && (abs($Ws - 2 * $x) < 1.5 || ![m4ok $used [expr {$Ws - $x}] $cy1 $ytop $keep])} continue
+                break
             }
-            lappend used [list $x $cy1 $ytop [expr {$net in $sensitive}]]
-            dict set jogs $pt $x
-            dict set span $pt [list [expr {min($a1, $x - 0.2)}] [expr {max($a2, $x + 0.2)}]]
-            dict set span $mp [list [expr {min($b1, $x - 0.2)}] [expr {max($b2, $x + 0.2)}]]
+            set todo [list $pt $x]
+            if {$twin} { lappend todo $im [expr {$Ws - $x}] }
+            foreach {q xq} $todo {
+                set qm [mainpart [netof $q] [dict keys $parts]]
+                lappend used [list $xq $cy1 $ytop [expr {[netof $q] in $sensitive}]]
+                dict set jogs $q $xq
+                lassign [dict get $span $q] a1 a2
+                dict set span $q [list [expr {min($a1, $xq - 0.2)}] [expr {max($a2, $xq + 0.2)}]]
+                lassign [dict get $span $qm] b1 b2
+                dict set span $qm [list [expr {min($b1, $xq - 0.2)}] [expr {max($b2, $xq + 0.2)}]]
+            }
         }
         # groups: a part and its image's part share a level where they do not overlap
         set grp [dict create]
@@ -403,8 +441,8 @@ proc chan_assign {ch ytop} {
             set l0 [dget $lvl $net]; if {$l0 eq ""} {set l0 0}
             while {$l0 < 3 && !$done} {
                 incr l0
-                set before [llength [lsort -unique [lmap p $P {expr {[lindex $p 0] eq $net ? [partof $net [lindex $p 2] [lindex $p 3] $ytop [expr {$l0 - 1}]] : [continue]}}]]]
-                set after [llength [lsort -unique [lmap p $P {expr {[lindex $p 0] eq $net ? [partof $net [lindex $p 2] [lindex $p 3] $ytop $l0] : [continue]}}]]]
+                set before [llength [lsort -unique [lmap p $P {expr {[lindex $p 0] eq $net ? [partof $net [lindex $p 2] [lindex $p 3] $ytop [expr {$l0 - 1}] [lindex $p 4]] : [continue]}}]]]
+                set after [llength [lsort -unique [lmap p $P {expr {[lindex $p 0] eq $net ? [partof $net [lindex $p 2] [lindex $p 3] $ytop $l0 [lindex $p 4]] : [continue]}}]]]
                 dict set lvl $net $l0
                 if {$after > $before} {set done 1}
             }
@@ -422,8 +460,8 @@ proc chan_draw {ch y0 ytop} {
     dict for {pt lv} $level { dict set ty $pt [expr {round($y0 * 100) / 100.0 - 0.7 * $lv}] }
     set xs [dict create]
     foreach p [dget $pins $ch] {
-        lassign $p net x y kind
-        set pt [partof $net $y $kind $ytop [dget $lvl [canon $net]]]
+        lassign $p net x y kind flag
+        set pt [partof $net $y $kind $ytop [dget $lvl [canon $net]] $flag]
         set t [dict get $ty $pt]
         dict lappend xs $pt $x
         switch $kind {
@@ -455,16 +493,16 @@ proc chan_draw {ch y0 ytop} {
         }
         hwire m3 $t $x1 $x2 0.4
         if {$main} {dict set tracky $ch $net $t}
-        if {$::dbg && !$::dry} {puts [format "TRK %s %2d %-10s %8.2f %6.2f %6.2f" $ch [dict get $level $pt] $pt $t $x1 $x2]}
     }
     return [expr {[tcl::mathfunc::max {*}[dict values $level]] + 1}]
 }
-if {![info exists dbg]} {set dbg 0}
 
 # ---- slice ---------------------------------------------------------------------------
 set cur adc_slice
 load adc_slice -silent
 set xm [expr {$Ws / 2.0}]
+set gapC1 2.5  ;# N1's rail to Cin's plates: S_amp's lines kept off the Cin+ top plate
+set xL 6.2     ;# left end of the rows, clear of the resistor columns
 # switch devices: {name type w l nf diffs gates}
 proc inv_p {nm en enb} { global iv_wp iv_l; list $nm p $iv_wp $iv_l 1 [list $enb VDDA!r] [list $en] }
 proc inv_n {nm en enb} { global iv_wn iv_l; list $nm n $iv_wn $iv_l 1 [list $enb VSS!r] [list $en] }
@@ -488,6 +526,12 @@ set P1L [list [inv_p tapip AZTAP enb_tap] [swp tapp TAP bp enb_tap] [swp ampp VI
 set N1L [list [inv_n tapin AZTAP enb_tap] [list tapn nl $tg_wn $tg_ln 1 {TAP bp} {AZTAP}] \
               [list ampn nl $tg_wn $tg_ln 1 {bp VIN} {AMP}] [inv_n ampin AMP enb_amp]]
 set xScm 16.4
+# S_tapn (TAP to bn, always on) and its inverter: the image of S_tap and its inverter,
+# its gates on VDDA (the PMOS inverter's source brings VDDA into ch1 for the NMOS gates)
+set P1R [list [swp tapnp TAP bn enb_tapn] [list tapnip p $iv_wp $iv_l 1 {VDDA!rp enb_tapn} {VDDA!r}]]
+set N1R [list [list tapnn nl $tg_wn $tg_ln 1 {bn TAP} {VDDA}] [list tapnin n $iv_wn $iv_l 1 {VSS!r enb_tapn} {VDDA}]]
+set xP1R [expr {$Ws - $xL - [segw [lrange $P1L 0 1]]}]
+set xN1R [expr {$Ws - $xL - [segw [lrange $N1L 0 1]]}]
 set P1C [list [swp cmpp VCM gp enb_cmp] [inv_p cmpip AZCM enb_cmp]]
 set N1C [list [inv_n cmpin AZCM enb_cmp]]
 set xgp [expr {$xScm + [segw [lrange $P1C 0 0]] / 2.0}]
@@ -531,12 +575,11 @@ set P2segs [symrow $P2h $P2c]
 set N3segs [symrow $N3h $N3c]
 set xlp [expr {[lindex $P2segs 0 0] + [segw [lrange $P2h 0 0]] + [segw [lrange $P2h 1 1]] / 2.0}]
 
-# x placement: the main region between the resistor columns
-set xL 6.2
 
 foreach pass {dry real} {
 set dry [expr {$pass eq "dry"}]
 set pins [dict create]; set rails {}; set tracky [dict create]
+set xsh [expr {($xL + [segw $P1L] + $xScm) / 2.0}]
 set m4used {{0.5 -1000 1000 0} {1.2 -1000 1000 0}}
 foreach ch {ch1 ch2 ch3} { set h($ch) [expr {$dry ? 0 : ($ntr($ch) - 1) * 0.7 + 0.9}] }
 set h2 [expr {$dry ? 0 : ($ntr(ch2) - 1) * 0.7}]
@@ -544,18 +587,19 @@ set h2 [expr {$dry ? 0 : ($ntr(ch2) - 1) * 0.7}]
 set top 0
 # P1: rail on top
 set yP1 [expr {$top - 0.6}]
-set yP1b [mosrow ch1 top $yP1 [list [list $xL $P1L] [list $xScm $P1C] [mseg $xScm $P1C]]]
+set yP1b [mosrow ch1 top $yP1 [list [list $xL $P1L] [list $xScm $P1C] [mseg $xScm $P1C] [list $xP1R $P1R]]]
 set ch1top [expr {$yP1b}]
 set ch1t0 [expr {$ch1top - 0.45}]
 set yN1t [expr {$ch1top - $h(ch1)}]
-set yN1r [expr {$yN1t - [rowG [concat $N1L $N1C]]}]
-mosrow ch1 bot $yN1r [list [list $xL $N1L] [list $xN1C $N1C] [mseg $xN1C $N1C]]
+set yN1r [expr {$yN1t - [rowG [concat $N1L $N1C $N1R]]}]
+mosrow ch1 bot $yN1r [list [list $xL $N1L] [list $xN1C $N1C] [mseg $xN1C $N1C] [list $xN1R $N1R]]
+lappend m4used [list $xsh $yN1r $ch1top 0] [list [expr {$Ws - $xsh}] $yN1r $ch1top 0]
 # C1: Cin+ (mirrored cell) and CN1 left, CN2 and Cin- right; capm top 1.5 um below N1
-set yC1 [expr {$yN1r - 1.0 - $cin / 2.0}]
+set yC1 [expr {$yN1r - $gapC1 - $cin / 2.0}]
 set xCin [expr {$xgp - 5.0}]
 set xCN [expr {$xm - 4.0}]
 mim $xCin $yC1 $cin $cin 1 [list gp [list ch1 up $xgp] [list ch2 down $xgp]] {bp {ch1 up}}
-mim [expr {$Ws - $xCin}] $yC1 $cin $cin 0 [list gn [list ch1 up [expr {$Ws - $xgp}]] [list ch2 down [expr {$Ws - $xgp}]]] {TAP {ch1 up}}
+mim [expr {$Ws - $xCin}] $yC1 $cin $cin 0 [list gn [list ch1 up [expr {$Ws - $xgp}]] [list ch2 down [expr {$Ws - $xgp}]]] {bn {ch1 up}}
 mim $xCN $yC1 $cn $cn 1 [list gp [list ch2 down [expr {$xCN + 0.73}]]] {outp {ch2 down}}
 mim [expr {$Ws - $xCN}] $yC1 $cn $cn 0 [list gn [list ch2 down [expr {$Ws - $xCN - 0.73}]]] {outn {ch2 down}}
 set ch2t0 [expr {$yC1 - $cin / 2.0 - 1.7}]
@@ -580,7 +624,7 @@ set ybot [expr {$yN3r - 0.5}]
 set xRP 2.2; set xRL 4.6
 proc reshead {x y net ch} { via via1 $x $y; pin $ch $net $x $y r }
 # RP: outp head at the level of ch2, the supply head up to P1's rail
-set yRP [expr {$ch2t0 - 1.4}]
+set yRP [expr {min($ch2t0 - 1.4, $yP1 - 0.5 - $rp_l - 2.0)}]
 res $xRP $yRP $r_w $rp_l
 reshead $xRP $yRP outp ch2
 set yh [expr {$yRP + $rp_l + 2.0}]
@@ -604,6 +648,12 @@ set ntr(ch2) [chan_draw ch2 $ch2t0 $yC1]
 set ntr(ch3) [chan_draw ch3 $ch3t0 $yP2b]
 if {$dry} continue
 
+# shields: VSS on metal4 from N1's rail up through ch1, between S_amp and S_cm+ and at
+# the image of that place, so that S_amp's enable line does not reach gp
+foreach x [list $xsh [expr {$Ws - $xsh}]] {
+    vwire m4 $x $yN1r [expr {$ch1top - 0.2}] 0.4
+    stack $x $yN1r 1 4
+}
 # TAP leaves at the slice's outer edge on metal4; VCM joins its two tracks there too
 set yTAP [dict get $tracky ch1 TAP]
 stack 0.5 $yTAP 3 4
