@@ -1,5 +1,5 @@
 ctrl bench: adc_ctrl (synthesised kit cells) at transistor level, 100 MS/s
-* The conversion-control logic of the plan (sections 2-3, revised timing) from its
+* The conversion-control logic of the design description (sections 2-3) from its
 * generated netlist. Slots: 0 compare (LATR rises at CLK's fall in the slot), 1 auto-zero
 * (LATR falls at CLK's fall), 2 auto-zero with offset storage, 3 amplify.
 * CLK 400 MHz (2.5 ns, 50% duty, 50 ps edges); RST_N low for the first two CLK periods;

@@ -1,5 +1,5 @@
 latch bench: adc_latch alone (offset, decision time, SR delay, current, input capacitance, kickback)
-* Figures (the plan, section 4; the task's latch budgets):
+* Figures (design description, section 4):
 *   vos_mv       the latch's own input offset, INP - INN at which D flips, by bisection to
 *                0.05 mV, two LAT cycles after each change (nominal here; signoff adds
 *                mismatch with --samples)

@@ -7,7 +7,7 @@ memory bench: threshold shift of both slices of the pair after a full-scale samp
 * decision is judged at its capture edge (start of its slot 2). shift_mv is the largest
 * |shift| of the six for slice A, shift_b_mv for slice B; th_t1_mv, th_t8_mv, th_t15_mv
 * are slice A's thresholds with no history minus the tap, each with its sign.
-* The plan's budget: memory <= 0.5 mV (the recovery-before-store order of section 3).
+* The design description's budget (section 4): memory <= 0.5 mV (the recovery-before-store order of section 3).
 * The slice under test has its own tap at the test value and the pair's other taps one
 * unit (25 mV) apart: slice A with TL, TA, TB = tap - 25 mV, tap, tap + 25 mV; slice B
 * with TL, TA, TB = tap - 50 mV, tap - 25 mV, tap.

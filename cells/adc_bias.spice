@@ -25,8 +25,8 @@ XMB1 VBN VBNC X VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 
 XMB0 X VBN VSS VSS sky130_fd_pr__nfet_01v8 w=11.4 l=1 ad=3.306 as=3.306 pd=23.38 ps=23.38
 XCN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * VBNC: 10 uA into a long, narrow diode (strong inversion) sets VBNC = Vgs of the
-* cascode + about 0.2 V, leaving the tail Vds - Vdsat about 75 mV and the cascode 80 mV or
-* more at ss_0C_1v70 (the least headroom).
+* cascode + about 0.2 V, leaving the tail and the cascode 73.6 mV or more of Vds - Vdsat
+* (bias bench, four corners, 2026-12-24; the least at ss_105C_1v70).
 XMCD VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=1.45 l=2 ad=0.4205 as=0.4205 pd=3.48 ps=3.48
 XCC VBNC VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 .ends adc_bias

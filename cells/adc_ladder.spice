@@ -6,11 +6,12 @@
 *   power, which the reference sources supply and the supply-power limit does not count).
 * Why 25 ohm: each tap carries Cin- of its slice always and Cin+ in auto-zero. The taps are
 *   kicked when the slices' switches move (through Cin- when AZCM falls and when AMP
-*   rises, a few ns before the compare edge), and the threshold is the tap's value at the
-*   compare edge (Cin- makes it follow the tap then). The ladder bench, with 15 real
-*   slices, gave a worst tap error at the compare edge of 0.72 mV with 50 ohm units and
-*   0.35 mV with 25 ohm at tt; 12.5 ohm gave 0.17 mV at twice the area and power (the
-*   plan's 0.1 mV budget is open: the kick must shrink at its source).
+*   rises), and the threshold is the tap's value at the compare edge (Cin- makes it follow
+*   the tap then). The first cut's ladder bench gave a worst tap error at the compare edge
+*   of 0.72 mV with 50 ohm units and 0.35 mV with 25 ohm at tt; 12.5 ohm gave 0.17 mV at
+*   twice the area and power. With AZCM falling early in slot 2 and the compare edge moved
+*   to mid-slot 0 the kick lands 4 ns earlier: 0.06-0.24 mV (ladder bench, four corners,
+*   2026-12-24), still over the design description's 0.1 mV (section 4).
 * Each strip is its own instance, so matched resistors draw their own mismatch; wide,
 *   long strips (33 um2 each, 529 um2 a unit) keep a unit's random error small.
 * The body terminal of every strip goes to VSS (the substrate under the poly).

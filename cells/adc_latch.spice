@@ -38,7 +38,7 @@ XMT s VBL VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.5
 
 * input pair: regular Vt for matching (the kit's Vt mismatch is 3.4 mV um against 5.5 for
 * lvt); WL = 1.6 um2 gives about 3.8 mV sigma for the pair while the input stays near
-* 14 fF a side (k2 >= 0.85 with Coos = 100 fF)
+* 14 fF a side (k2 = 0.82-0.85 with the slice's 132 fF Coos, preamp bench, four corners)
 XM1 xa INP s VSS sky130_fd_pr__nfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2 xb INN s VSS sky130_fd_pr__nfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

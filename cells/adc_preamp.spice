@@ -2,14 +2,15 @@
 * Ports: VDDA VSS supply; INP INN gates (sit at VCM = 1.1 V, AC-coupled through Cin);
 * OUTP OUTN outputs, OUTP - OUTN = +A (INP - INN) (OUTP is the drain of the INN device);
 * VBN VBNC tail and cascode gates from adc_bias (100 uA tail at tt).
-* Figures from the preamp bench (signoff run, four corners): A 9.1-12.2; A k k2 with the
-* slice's 132 fF Coos 7.07 (ff_105C_1v90, the plan's floor 7) to 11.0 (ss_0C_1v70);
-* output CM 0.68 V (ss_105C_1v70) to 1.08 V (ff_105C_1v90).
+* Figures from the preamp bench (`signoff sim signoff/adc.toml preamp`, four corners,
+* 2026-12-24, with the floor plan's wire estimates and the real switches and latch): A
+* 9.1-12.2; A k k2 6.08 (ff_105C_1v90, against the design's floor of 7) to 9.59
+* (ss_0C_1v70); output CM 0.68 V (ss_105C_1v70) to 1.08 V (ff_105C_1v90).
 .subckt adc_preamp VDDA VSS INP INN OUTP OUTN VBN VBNC
 * Loads: res_high_po 0.69 um x 36 um, about 17.5 kohm at tt (5.0 kohm of it per 10 um).
 * Gain needs RL near 17.5k (A = gm RL with ro of the pair in parallel); the ceiling is
 * ss_105C_1v70 (res high, hot): the output CM falls to 0.68 V there with 0.16 V of
-* Vds - Vdsat left on the pair. RL Coos is 1.2-2.0 ns (auto-zero load, tau_az_ns).
+* Vds - Vdsat left on the pair. RL Coos is 1.5-2.4 ns (auto-zero load, tau_az_ns).
 XRP OUTP VDDA VSS sky130_fd_pr__res_high_po w=0.69 l=36
 XRN OUTN VDDA VSS sky130_fd_pr__res_high_po w=0.69 l=36
 * Input pair: lvt, so the common source sits at 0.37-0.47 V with the gates at 1.1 V and

@@ -1,5 +1,5 @@
 * adc_slice: one comparator slice of the flash ADC (a level: leaf cells and capacitors).
-* Auto-zero by output offset storage (the plan, sections 1 and 3):
+* Auto-zero by output offset storage (design description, section 1 and 3):
 *   auto-zero (AZTAP, AZCM, then AZOOS): Cin+ bottom plate on TAP, both preamp gates on VCM;
 *     in slot 2 the latch-side plates of Coos sit on VCM and store the preamp's output offset.
 *   AMP: Cin+ bottom plate on VIN, so the + gate moves by k (VIN - TAP_az) and the - gate by
@@ -11,11 +11,12 @@
 * Capacitors are cap_mim_m3_1 (about 2.06 fF/um2): the node that must stay clean (gate,
 * latch input) is on the top plate c0, the driven node on the bottom plate c1, which
 * carries the bottom-plate parasitic in layout.
-*   Cin+, Cin-: 10 x 10 um, 206 fF: k = Cin/(Cin + Cgate + Cpar) >= 0.8 (the plan, section 4).
-*   Coos+, Coos-: 8 x 8 um, 132 fF: k2 = Coos/(Coos + Clatch + Cpar) = 0.885 at ff_105C_1v90
-*     with the latch's 14 fF input, so A k k2 >= 7 there (preamp bench: 7.07; 6.83 with
-*     7 x 7 um). RL Coos is 1.5-2.4 ns; slot 2 only stores the small change since the last
-*     auto-zero, the preamp having recovered in slot 1 (memory bench).
+*   Cin+, Cin-: 10 x 10 um, 206 fF: k = Cin/(Cin + Cgate + Cpar) >= 0.8 (design
+*     description, section 4; preamp bench 0.81-0.93).
+*   Coos+, Coos-: 8 x 8 um, 132 fF: k2 = Coos/(Coos + Clatch + Cpar) = 0.82-0.85 with the
+*     latch's 14 fF input and the wire estimate (preamp bench; 7 x 7 um gave 3% less gain in
+*     the first cut). RL Coos is 1.5-2.4 ns; slot 2 only stores the small change since the
+*     last auto-zero, the preamp having recovered in slot 1 (memory bench).
 * Switches: six a slice, and a seventh that never switches. S_tap and S_amp on the Cin+
 * bottom plate pass 0.7-1.1 V: adc_tgate (lvt pair); S_tapn, its replica, always on, feeds
 * Cin-'s bottom plate bn from TAP. S_cm+ and S_cm- at the gates and S_oos+ and S_oos- at the latch-side plates

@@ -1,5 +1,4 @@
-// adc_ctrl: conversion control of the 4-bit auto-zeroed flash ADC (the plan, sections 2-3,
-// with the revised timing; design-review findings R1, R4, R5, R8, R9).
+// adc_ctrl: conversion control of the 4-bit auto-zeroed flash ADC (design description, sections 2-3; design-review findings R1, R4, R5, R8, R9).
 //
 // Latency: 2.5 clk periods. The compare edge is the rise of latr at the falling clk edge in
 // the middle of slot 0; the decision is captured at the rising edge that starts slot 2

@@ -1,7 +1,7 @@
 // adc_phases: slot counter, reset synchroniser, registered slot phases, park flag, primed
 // flag, dvalid and the once-a-conversion enables of the conversion-control logic.
 //
-// Slots (the plan, section 3, as revised; one slot is one clk period, clk = 4 fs):
+// Slots (design description, section 3, as revised; one slot is one clk period, clk = 4 fs):
 //   slot 0: ampr=1, latr rises at the falling clk edge in the middle of the slot
 //           (the compare edge)
 //   slot 1: azr=1, latr falls at the falling clk edge in the middle of the slot;

@@ -1,6 +1,6 @@
 // tb_adc_ctrl: self-checking testbench of adc_ctrl (RTL, and the synthesised gate netlist
 // with the kit's functional cell models when GATESIM is defined).
-// Fixed seed, bounded by cycle count. A reference model, written from the plan's revised
+// Fixed seed, bounded by cycle count. A reference model, written from the design description's
 // timing (section 3) and not from the RTL, predicts every output late in each half of
 // every clk period. Prints one closing line "N passed, M failed" and stops with $fatal
 // when M > 0.
@@ -56,7 +56,7 @@ module tb_adc_ctrl;
     return (^v) !== 1'bx;
   endfunction
 
-  // The plan's phase vector {azr, oosr, ampr, latr, park} in slot s (-1: parked), with
+  // The phase vector {azr, oosr, ampr, latr, park} in slot s (-1: parked), with
   // lat the compare strobe's level (it changes in the middle of a slot).
   function automatic logic [4:0] plan_vec(input int s, input logic lat);
     case (s)
@@ -99,7 +99,7 @@ module tb_adc_ctrl;
     n = 0; mslot = -1; mlat = 1'b0; mcap = '0; mdout = '0; mdvalid = 1'b0;
   end
 
-  // The park vector against every slot's vector, as the plan gives them (both levels of
+  // The park vector against every slot's vector, as the design description gives them (both levels of
   // the strobe in slots 0 and 1): none may equal it.
   task automatic park_unlike_slots();
     for (int s = 0; s < 4; s++)
@@ -214,7 +214,7 @@ module tb_adc_ctrl;
     return t;
   endfunction
 
-  // d follows the plan: the comparators change d just after the compare edge (the fall of
+  // d follows the design description: the comparators change d just after the compare edge (the fall of
   // clk in slot 0). Around the capture edge (start of slot 2) d moves twice: the value set
   // just before the edge must be the one encoded, the one set just after it must not.
   always @(model_done) begin
