@@ -66,6 +66,71 @@ that showed them (`signoff sim signoff/adc.toml BENCH --corner CORNER`).
   0.24 mV at ss_105C_1v70, at twice the area and power, not kept. Still open, listed in
   signoff/pending: the kick must shrink at its source.
 
+## Whole core and slice, second cut (2026-12-24)
+- **Whole-core thresholds off by up to +3.35 mV** (core bench, ss_105C_1v70, T15) and every
+  slice +0.8 to +1.7 mV (T8), after the compare edge moved to mid-slot 0 (first cut: T15
+  +7.4 mV). Cause, found by hand runs of the offset deck at tt with ideal switches: S_cm's
+  charge split unequally between gp (Cin+ behind S_tap's Ron and bp's junctions) and gn
+  (Cin- straight on the tap); ideal S_cm gave 0.10 mV against +1.0 mV. Fix: S_tapn, an
+  always-on replica of S_tap between the tap and Cin-'s bottom plate: the pair's offset
+  -0.06 mV at tt, the core's worst threshold error 0.78 mV (core bench, four corners).
+- **A slower S_cm turn-off made it worse**, not better: the S_cm inverter's pull-up at
+  l = 1, 2, 4 um gave +0.49, +3.4 and +5.6 mV (hand runs at tt). Not kept.
+- **Gate loop 0.49 ns at ss_0C_1v70** against 0.4 ns (tgate bench): PMOS-only S_cm at
+  1.1 V is 1.01 kohm there, S_tap 1.28 kohm. Open (signoff/pending).
+- **Loop gain 6.08 at ff_105C_1v90** on the floor-plan wire estimates with the real
+  switches and latch (preamp bench), against 7. It follows the resistor and capacitor
+  corner (low RL and low Cin, Coos), not the transistors (the crossings). Open.
+- **Extracted pair, first layout cut: +12.8 mV of nominal offset** on both slices (offset
+  bench, tt). Cause: phase lines coupled to one side of the held nets (AMP to gn 1.16 fF
+  against 0.11 to gp; AZOOS to lp 1.49 against 0.36; LAT to lp 0.68 against 0.08). Fix:
+  the second cut draws each slice as mirror images about its centre line, twin nets on
+  one track level, S_amp shielded: those couplings alike within 0.05 fF, offset -2.2 and
+  -2.4 mV, the rest traced to the latch's inner nodes la/lb (latb to la 2.87 fF against
+  1.22 to lb).
+
+## Layout of the pair (layout/adc_pair.tcl)
+- Square vias failed the one-side enclosure rules (via.5a, via2.4a, via3.4). Fix: via1
+  0.26 x 0.32 um, via2 and via3 0.34 x 0.40 um.
+- Resistor guard rings of unequal height, abutted in different subcells, failed. Fix: the
+  resistor columns stand apart.
+- 0.34 um metal3 tracks under 0.40 um via pads left 0.28 um notches (met3.2). Fix: tracks
+  0.40 um wide.
+- Gate via stacks landed beside the same device's source and drain stubs (met1.2, met2.2).
+  Fix: tracks ordered by the stubs' clearances, a second track and a metal4 link for a net
+  caught in a loop.
+- LVS shorted AZTAP and AMP: a line whose pins all came from below had no full-width track.
+  Fix: each global net's first track runs the full width.
+- Dummies with gate on VSS and drain = source = S were not dropped by LVS. Fix: dummy gate
+  on S as well.
+- Channel tracks within 1.34 um of a MIM top plate (capm.11). Fix: tracks start 1.7 um
+  from it.
+- Unused gate pads of multi-finger devices under metal1 minimum area. Fix: small metal1
+  patches.
+- Twin nets' metal4 links came out at non-mirrored positions (grid rounding). Fix: a pair's
+  links placed together as mirror images.
+- S_amp's enable-bar reached gp with 0.14 fF from 4-6 um away. Fix: VSS metal4 shields.
+- Moving S_cm inwards made Cin+'s bottom plate touch CN1's (bp-outp short in LVS). Fix:
+  S_cm kept at its place.
+
+## Benches, second cut
+- **The pair's offset bench would have taken about 190 CPU-minutes** for 160 mismatch
+  runs: adc_phgen's 150 transistors simulated in every trial (2.8 s a trial). Fix:
+  benches/pair_run.py runs adc_phgen once at the corner and sample and copies its edges
+  into ideal pulses (0.7 s a trial); the offsets agreed to the bisection's resolution at tt.
+- **signoff did not supply adc_ladder_unit**, a subcircuit defined inside adc_ladder's
+  file ('unknown subckt'). Fix: the unit is its own leaf cell file.
+- **The park's PWL had equal time points** when the re-park and release defaults were
+  equal. Fix: distinct defaults beyond every run.
+- **phgen bench: LAT a whole period late** (AMP 10.6 ns, slack -6.5 ns at tt): the falling-
+  edge flop's input pattern was timed for a rising edge. Fix: the pattern moved half a
+  period.
+- **preamp bench: gain 0.3 at ss_0C_1v70** once the ideal 1 Gohm gate resistors were
+  replaced by the open switches alone: the gates had no DC level in the operating point.
+  Fix: the open switches for their junctions and 1 Gohm for the DC level.
+- **ngspice read `xp.xs$s.lp` as the variable `s.lp`**. Fix: the nodes written out per
+  slice.
+
 ## Control logic (adc_ctrl)
 - **Yosys would not run a .ys script with read_slang** (`-c` runs Tcl). Fix: rtl/synth.tcl.
 - **The RTL test hung at time zero**: the encoder added into its output inside the same
@@ -75,6 +140,12 @@ that showed them (`signoff sim signoff/adc.toml BENCH --corner CORNER`).
 - **abc picked low-power isolation cells as logic.** Fix: `-dont_use` on lpflow_* and probe_*.
 - **A testbench race stalled the mid-conversion reset loop** (the stimulus read the reference
   model's slot before it updated). Fix: the model raises an event after each update.
+- **Every X/Z check failed (3882 false failures)** after the park was added: in Icarus
+  Verilog 13, `!$isunknown(...)` passed to a task's `bit` input arrives as 0. Fix: a
+  `known()` function using `(^v) !== 1'bx`.
+- **The gate-level test flagged a legal latr rise 'in slot -1'**: a reset 0.3 ns after the
+  compare edge parked the model before the gate-level latr rose. Fix: the check uses the
+  slot at the last CLK fall.
 - **The gate-level test failed at a 2.5 ns period**: the kit's unit-delay models give each
   flop 1 ns. Fix: the gate-level run uses a 10 ns period; the 2.5 ns period runs at
   transistor level in the ctrl bench.
