@@ -18,11 +18,16 @@
 #   N2  preamp: tail and cascode halves either side of the pair
 #       (dummy, gp x4, dummy, gn x4, dummy)
 #   C2  Coos+ (mirrored cell) | Coos-, each over its S_oos
-#   P2  S_oos+ and its inverter, the xa/la half of the latch's PMOS | their image; W1, the
-#       strobe and delay inverters and the SR latch's PMOS between; rail on top
-#   ch3 latch channel
+#   P2  S_oos+ and its inverter, the xa/la half of the latch's PMOS and one W1 device |
+#       their image; rail on top
+#   ch3 latch channel, between the crossovers of W1 (top) and W2 (bottom), each behind a
+#       supply shield; every net in it is its own image or has one
 #   N3  the same for the NMOS: S_oos inverters, the input devices under S_oos, the
-#       buffers | their image; W2, tail, foot, inverters and SR latch between; rail below
+#       buffers, half the tail and one W2 device | their image; rail below
+#   N4  rail on top; the SR latch's NMOS, the strobe inverter's, the foot (two halves
+#       on the centre line, under W2's sources) and the delay inverter's
+#   ch4 their channel; latb, sn and rn come down from ch3 on metal4, LAT at the edge
+#   P4  their PMOS; rail below
 # The load resistors stand in columns at the slice's edges (RP, RLA left; RN, RLB right).
 # Routing: device pins leave on metal1 (gates) or metal2 (sources/drains) straight to a
 # metal3 track in their channel (track order from the stubs' clearances, see chan_assign);
@@ -146,18 +151,24 @@ proc mosrow {ch rail yrail segs} {
             if {$nf > 1} {lappend p min_allc 0}
             set xc [expr {$x + $gx / 2.0}]
             place [devcell $KIND($type) $p] $xc $yc
-            # gates: pad towards the channel is the pin; the other gets a patch (area)
+            # gates: pad towards the channel is the pin; the other gets a patch (area) of
+            # length $::patch
             for {set k 0} {$k < $nf} {incr k} {
                 set gxk [expr {$xc + ($k - ($nf - 1) / 2.0) * $dx}]
                 set ych [expr {$yc + $sgn * ($w / 2.0 + $gpc)}]
                 set yrl [expr {$yc - $sgn * ($w / 2.0 + $gpc)}]
                 set net [lindex $gates $k]
+                set pl $::patch
                 if {[string match *!r $net]} {
                     vwire m1 $gxk $yrl $yrail 0.29
                     vwire m1 $gxk $ych [expr {$ych + $sgn * 0.235}] 0.29
+                } elseif {[string match *!x $net]} {
+                    # a cross-coupled gate: joined by its row's crossover (see xover)
+                    dict set ::XG [string range $net 0 end-2] [list $gxk $ych]
+                    vwire m1 $gxk $yrl [expr {$yrl - $sgn * $pl}] 0.29
                 } else {
                     pin $ch $net $gxk $ych m1
-                    vwire m1 $gxk $yrl [expr {$yrl - $sgn * 0.235}] 0.29
+                    vwire m1 $gxk $yrl [expr {$yrl - $sgn * $pl}] 0.29
                 }
             }
             # sources/drains: via1 at the stripe's end towards the channel or the rail
@@ -170,7 +181,19 @@ proc mosrow {ch rail yrail segs} {
                     vwire m2 $sx $sy $yrail 0.26
                     via via1 $sx $yrail
                 }
-                if {[string match *!rp $net]} {
+                if {[string match *!b $net]} {
+                    # joined along the rail side by hand (the foot node, see ftline)
+                    set sy [expr {$yc - $sgn * ($w / 2.0 - 0.16)}]
+                    via via1 $sx $sy
+                    dict lappend ::BP [string range $net 0 end-2] [list $sx $sy]
+                    continue
+                }
+                if {[string match *!rs $net]} {
+                    # also a shield's tie (see shield)
+                    set sy [expr {$yc + $sgn * ($w / 2.0 - 0.16)}]
+                    via via1 $sx $sy
+                    dict lappend ::SH [string range $net 0 end-3] [list $sx $sy]
+                } elseif {[string match *!rp $net]} {
                     # also a pin: the supply taken into the channel
                     set sy [expr {$yc + $sgn * ($w / 2.0 - 0.16)}]
                     via via1 $sx $sy
@@ -249,7 +272,11 @@ proc res {x ylo w l} {
 # without an image keep their jogs 2.5 um from the metal4 of gp, gn, lp and ln.
 set pairs {bp bn enb_tap enb_tapn gp gn outp outn lp ln enb_cmp enb_cmn enb_op enb_on xa xb la lb lan lbn sn rn}
 foreach {a b} $pairs { set MIR($a) $b; set MIR($b) $a }
-proc mir {n} { global MIR; if {[info exists MIR($n)]} {return $MIR($n)}; return $n }
+proc mir {n} {
+    global MIR
+    if {[string match *!x $n]} {return "[mir [string range $n 0 end-2]]!x"}
+    if {[info exists MIR($n)]} {return $MIR($n)}; return $n
+}
 proc canon {n} { set m [mir $n]; if {[string compare $m $n] < 0} {return $m}; return $n }
 set sensitive {gp gn lp ln}
 # metal4 in use: {x y1 y2 sensitive}
@@ -360,7 +387,16 @@ proc chan_assign {ch ytop} {
                 set x0 [expr {round($x0 * 20) / 20.0}]; set sg 1
             }
             set keep [expr {![dict get $sym $net]}]
+            # a net that is its own image: one jog on the centre line, or a mirrored pair
+            set self [expr {[dict get $sym $net] && $im eq $pt}]
+            if {$self} {set x0 $xm; set sg 1}
             for {set k 0} {$k < 4000} {incr k} {
+                if {$self} {
+                    set x [expr {$xm + $k * 0.05}]
+                    if {![m4ok $used $x $cy1 $ytop $keep]} continue
+                    if {$k > 0 && ($k * 0.1 < 0.72 || ![m4ok $used [expr {$Ws - $x}] $cy1 $ytop $keep])} continue
+                    break
+                }
                 set x [expr {$x0 + $sg * (($k % 2) ? -1 : 1) * (($k + 1) / 2) * 0.05}]
                 if {![m4ok $used $x $cy1 $ytop $keep]} continue
                 if {$twin && (abs($Ws - 2 * $x) < 1.5 || ![m4ok $used [expr {$Ws - $x}] $cy1 $ytop $keep])} continue
@@ -368,10 +404,11 @@ proc chan_assign {ch ytop} {
             }
             set todo [list $pt $x]
             if {$twin} { lappend todo $im [expr {$Ws - $x}] }
+            if {$self && $x > $xm + 0.01} { lappend todo $pt [expr {$Ws - $x}] }
             foreach {q xq} $todo {
                 set qm [mainpart [netof $q] [dict keys $parts]]
                 lappend used [list $xq $cy1 $ytop [expr {[netof $q] in $sensitive}]]
-                dict set jogs $q $xq
+                dict lappend jogs $q $xq
                 lassign [dict get $span $q] a1 a2
                 dict set span $q [list [expr {min($a1, $xq - 0.2)}] [expr {max($a2, $xq + 0.2)}]]
                 lassign [dict get $span $qm] b1 b2
@@ -472,14 +509,14 @@ proc chan_draw {ch y0 ytop} {
                  lappend m4used [list $x [expr {min($y,$t)}] [expr {max($y,$t)}] [expr {$net in $sensitive}]] }
         }
     }
-    dict for {pt x} $jogs {
+    dict for {pt xl} $jogs { foreach x $xl {
         set mp [mainpart [netof $pt] [dict keys $level]]
         set t1 [dict get $ty $pt]; set t2 [dict get $ty $mp]
         vwire m4 $x $t1 $t2 0.34
         stack $x $t1 3 4; stack $x $t2 3 4
         dict lappend xs $pt $x; dict lappend xs $mp $x
         lappend m4used [list $x [expr {min($t1,$t2)}] [expr {max($t1,$t2)}] [expr {[netof $pt] in $sensitive}]]
-    }
+    } }
     dict for {pt xl} $xs {
         set t [dict get $ty $pt]
         set net [netof $pt]
@@ -547,23 +584,79 @@ set N2h [list \
 set Npair [list pair nl $pf $pa_l 11 {S S outn S outn S S outp S outp S S} {S gp gp gp gp S gn gn gn gn S}]
 
 # P2 / N3: S_oos+ and its inverter, then the xa/la half of the latch, left of the centre
-# line; S_oos- and the xb/lb half their image. Between the halves: W1 and W2 (one
-# two-finger device each, on the centre line) with the strobe and delay inverters,
-# the tail, the foot and the SR latch.
+# line; S_oos- and the xb/lb half their image. W1 and W2 are drawn as one single-finger
+# device a side (MP1 | MP2, MN1 | MN2), drains outwards, gates inwards; their gates are
+# joined to the opposite drains by a crossover of their own (xover), so that xa, xb,
+# la and lb reach the channel only on their own side. The foot and the tail are drawn
+# as two halves in parallel, the foot's drains joined to W2's sources along the rail
+# side (ftline). The strobe and delay inverters and the SR latch have no image: they
+# stand in rows of their own below (N4, P4), and latb, latd, sn and rn come down to them
+# on metal4 at mirror-image places (xm -+ xlb, xld, xsr).
 set P2h [list [inv_p oopip AZOOS enb_op] [swp oopp VCM lp enb_op] \
     [dp pra p 0.84 0.15 {la VDDA!r} LAT] [dp w3a pl $w3_w $w3_l {xa la} latb] \
-    [dp oa2 p 0.42 0.5 {lan VDDA!r} la] [dp oa4 p 1.3 0.15 {sn VDDA!r} lan]]
-set P2c [list [dp li2 p 1.3 0.15 {latb VDDA!r} LAT] [dp ld2 p 0.42 0.3 {latd VDDA!r} latb] \
-    [dp s1 p 1.5 0.15 {D VDDA!r} sn] \
-    [list w1 pl $w1_w $w1_l 2 {xa VDDA!r xb} {xb xa}] \
-    [dp s2 p 1.5 0.15 {VDDA!r D} db] [dp r1 p 0.75 0.15 {db VDDA!r} rn] [dp r2 p 0.75 0.15 {VDDA!r db} D]]
+    [dp oa2 p 0.84 0.5 {lan VDDA!r} la] [dp oa4 p 1.3 0.15 {sn VDDA!rs} lan] \
+    [dp w1a pl $w1_w $w1_l {xa VDDA!r} xb!x]]
 set N3h [list [inv_n oopin AZOOS enb_op] [list inp n [expr {$la_w/2.0}] $la_l 2 {s xa s} {lp lp}] \
-    [dp oa1 n 0.42 0.15 {lan VSS!r} la] [dp oa3 n 0.65 0.15 {sn VSS!r} lan]]
-set N3c [list [dp s3 n 1.5 0.15 {D ns1} sn] [dp s4 n 1.5 0.15 {ns1 VSS!r} db] \
-    [dp li1 n 0.65 0.15 {latb VSS!r} LAT] [dp ft n 2 0.15 {ft VSS!r} latd] \
-    [list w2 n $w2_w $w2_l 2 {la ft lb} {lb la}] \
-    [dp lt n $lt_w $lt_l {s VSS!r} VBL] [dp ld1 n 0.42 0.15 {latd VSS!r} latb] \
+    [dp oa1 n 0.84 0.15 {lan VSS!r} la] [dp oa3 n 0.65 0.15 {sn VSS!r} lan] \
+    [dp lta n [expr {$lt_w/2.0}] $lt_l {VSS!rs s} VBL] [dp w2a n $w2_w $w2_l {la ft!b} lb!x]]
+set P2c {}; set N3c {}
+# N4 (rail on top) / ch4 / P4 (rail below): the SR latch's set side under sn, its reset
+# side under rn, the strobe and delay inverters between
+set N4l [list [dp s3 n 1.5 0.15 {D ns1} sn] [dp s4 n 1.5 0.15 {ns1 VSS!r} db] \
+    [dp li1 n 0.65 0.15 {latb VSS!r} LAT] [dp fta n 1 0.15 {VSS!r ft!b} latd]]
+set N4r [list [dp ftb n 1 0.15 {ft!b VSS!r} latd] [dp ld1 n 0.42 0.15 {latd VSS!r} latb] \
     [dp r4 n 0.75 0.15 {nr1 VSS!r} D] [dp r3 n 0.75 0.15 {db nr1} rn]]
+set P4d [list [dp s1 p 1.5 0.15 {D VDDA!r} sn] [dp s2 p 1.5 0.15 {VDDA!r D} db] \
+    [dp li2 p 1.3 0.15 {latb VDDA!r} LAT] [dp ld2 p 0.42 0.3 {latd VDDA!r} latb] \
+    [dp r2 p 0.75 0.15 {VDDA!r db} D] [dp r1 p 0.75 0.15 {db VDDA!r} rn]]
+set xlb 3.0; set xsr 3.8   ;# metal4 drops from ch3 to ch4, from the centre line
+set xLAT 1.9                             ;# LAT's drop at the slice's outer edge
+# The crossover of a cross-coupled pair (W1 or W2): the left device's drain (net a, a
+# channel pin) is joined to the right device's gate, and the right drain (b) to the
+# left gate. Two levels between the row and its channel: y1 next to the row, y2 beyond.
+# a: metal2 at y1 from its drain to xm - d, up to metal3 there, metal3 at y2 across the
+# centre line to xm + v, down to metal1 and over to its gate; b: metal2 at y1 from its
+# drain to xm + d, metal2 down to y2, metal2 at y2 under a's metal3 to xm - v, metal1 to
+# its gate. Each side's straight runs are mirror images; a and b differ only where they
+# cross (metal3 over metal2, nothing else within 0.5 um).
+proc xover {a b l y1 y2 d v} {
+    global xm
+    lassign [dict get $::XG $b] xgb ych
+    lassign [dict get $::XG $a] xga
+    set dd [expr {($l + 0.29) / 2.0}]
+    set xa [expr {$xgb - $dd}]; set xb [expr {$xga + $dd}]
+    # a
+    rect m2 [expr {$xa - 0.13}] [expr {$y1 - 0.13}] [expr {$xm - $d}] [expr {$y1 + 0.13}]
+    via via2 [expr {$xm - $d}] $y1
+    rect m3 [expr {$xm - $d - 0.17}] $y1 [expr {$xm - $d + 0.17}] $y2
+    rect m3 [expr {$xm - $d - 0.17}] [expr {$y2 - 0.15}] [expr {$xm + $v}] [expr {$y2 + 0.15}]
+    stack [expr {$xm + $v}] $y2 1 3
+    rect m1 [expr {$xm + $v}] [expr {$y2 - 0.13}] [expr {$xga + 0.13}] [expr {$y2 + 0.13}]
+    rect m1 [expr {$xga - 0.13}] $ych [expr {$xga + 0.13}] $y2
+    # b
+    rect m2 [expr {$xm + $d - 0.13}] [expr {$y1 - 0.13}] [expr {$xb + 0.13}] [expr {$y1 + 0.13}]
+    rect m2 [expr {$xm + $d - 0.13}] $y1 [expr {$xm + $d + 0.13}] $y2
+    rect m2 [expr {$xm - $v}] [expr {$y2 - 0.13}] [expr {$xm + $d + 0.13}] [expr {$y2 + 0.13}]
+    via via1 [expr {$xm - $v}] $y2
+    rect m1 [expr {$xgb - 0.13}] [expr {$y2 - 0.13}] [expr {$xm - $v}] [expr {$y2 + 0.13}]
+    rect m1 [expr {$xgb - 0.13}] $ych [expr {$xgb + 0.13}] $y2
+}
+# the foot node: W2's sources and the foot halves' drains, metal2 along the rail side
+proc ftline {} {
+    set ps [dict get $::BP ft]
+    set y [tcl::mathfunc::min {*}[lmap q $ps {lindex $q 1}]]
+    set xs [lmap q $ps {lindex $q 0}]
+    foreach q $ps { lassign $q x sy; rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $sy }
+    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.13}] [expr {$y - 0.13}] [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$y + 0.13}]
+}
+# a supply shield on metal3 at y between a crossover and its channel's tracks, from the
+# supply's tie on one side of the centre line to its image
+proc shield {net y} {
+    set ps [dict get $::SH $net]
+    foreach q $ps { lassign $q x sy; rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $sy; via via2 $x $y }
+    set xs [lmap q $ps {lindex $q 0}]
+    rect m3 [tcl::mathfunc::min {*}$xs] [expr {$y - 0.15}] [tcl::mathfunc::max {*}$xs] [expr {$y + 0.15}]
+}
 # one row: half, centre, image of the half, centred on the slice
 proc symrow {half centre} {
     global xm
@@ -580,8 +673,10 @@ foreach pass {dry real} {
 set dry [expr {$pass eq "dry"}]
 set pins [dict create]; set rails {}; set tracky [dict create]
 set xsh [expr {($xL + [segw $P1L] + $xScm) / 2.0}]
-set m4used {{0.5 -1000 1000 0} {1.2 -1000 1000 0}}
-foreach ch {ch1 ch2 ch3} { set h($ch) [expr {$dry ? 0 : ($ntr($ch) - 1) * 0.7 + 0.9}] }
+set m4used [list {0.5 -1000 1000 0} {1.2 -1000 1000 0} [list $xLAT -1000 1000 0]]
+set patch 0.235
+set XG [dict create]; set BP [dict create]; set SH [dict create]
+foreach ch {ch1 ch2 ch3 ch4} { set h($ch) [expr {$dry ? 0 : ($ntr($ch) - 1) * 0.7 + 0.9}] }
 set h2 [expr {$dry ? 0 : ($ntr(ch2) - 1) * 0.7}]
 
 set top 0
@@ -614,11 +709,33 @@ mim [expr {$Ws - $xlp}] $yC2 $coos $coos 0 [list ln [list ch3 down [expr {$Ws - 
 # P2 / ch3 / N3
 set yP2 [expr {$yC2 - $coos / 2.0 - 1.0}]
 set yP2b [mosrow ch3 top $yP2 $P2segs]
-set ch3t0 [expr {$yP2b - 0.45}]
-set yN3t [expr {$yP2b - $h(ch3)}]
+set bnd 2.0   ;# each crossover's two levels, 1.4 um clear of the channel's tracks
+set ch3t0 [expr {$yP2b - 0.45 - $bnd}]
+set yN3t [expr {$yP2b - $h(ch3) - 2 * $bnd}]
 set yN3r [expr {$yN3t - [rowG [concat $N3h $N3c]]}]
 mosrow ch3 bot $yN3r $N3segs
-set ybot [expr {$yN3r - 0.5}]
+xover xa xb $w1_l [expr {$yP2b - 0.45}] [expr {$yP2b - 1.05}] 0.3 0.8
+xover la lb $w2_l [expr {$yN3t + 0.45}] [expr {$yN3t + 1.05}] 0.25 0.7
+shield VDDA [expr {$yP2b - 1.75}]
+shield VSS [expr {$yN3t + 1.75}]
+# N4 / ch4 / P4
+set yN4 [expr {$yN3r - 1.0}]
+set patch 0.19   ;# N4 and P4: their gate contacts sit nearer the ring's rail side
+set yN4b [mosrow ch4 top $yN4 [list [list [expr {$xm - [segw $N4l]}] $N4l] [list $xm $N4r]]]
+set ch4t0 [expr {$yN4b - 0.45}]
+set yP4t [expr {$yN4b - $h(ch4)}]
+set N4d [concat $N4l $N4r]
+set yP4r [expr {$yP4t - [rowG $P4d]}]
+mosrow ch4 bot $yP4r [list [list [expr {$xm - [segw $P4d] / 2.0}] $P4d]]
+set ybot [expr {$yP4r - 0.5}]
+set patch 0.235
+ftline
+# the drops from ch3 to ch4 (metal4 over N3 and N4), LAT's at the outer edge
+foreach {net dx} [list latb $xlb sn $xsr] {
+    foreach {n x} [list $net [expr {$xm - $dx}] [mir $net] [expr {$xm + $dx}]] {
+        pin ch3 $n $x $yN3r m4; pin ch4 $n $x $yN3r m4
+    }
+}
 
 # load resistors in the edge columns: signal head next to its track, supply head on m2
 set xRP 2.2; set xRL 4.6
@@ -646,7 +763,10 @@ via via1 [expr {$Ws - $xRL}] $yh2; vwire m2 [expr {$Ws - $xRL}] $yh2 $yP1 0.26; 
 set ntr(ch1) [chan_draw ch1 $ch1t0 $ch1top]
 set ntr(ch2) [chan_draw ch2 $ch2t0 $yC1]
 set ntr(ch3) [chan_draw ch3 $ch3t0 $yP2b]
+set ntr(ch4) [chan_draw ch4 $ch4t0 $yN4b]
 if {$dry} continue
+set yl3 [dict get $tracky ch3 LAT]; set yl4 [dict get $tracky ch4 LAT]
+stack $xLAT $yl3 3 4; stack $xLAT $yl4 3 4; vwire m4 $xLAT $yl3 $yl4 0.4
 
 # shields: VSS on metal4 from N1's rail up through ch1, between S_amp and S_cm+ and at
 # the image of that place, so that S_amp's enable line does not reach gp
@@ -661,7 +781,7 @@ vwire m4 0.5 $yTAP $ybot 0.4
 set yv1 [dict get $tracky ch1 VCM]; set yv3 [dict get $tracky ch3 VCM]
 stack 1.2 $yv1 3 4; stack 1.2 $yv3 3 4; vwire m4 1.2 $yv1 $yv3 0.4
 
-puts "slice rows (rail y, um): P1 $yP1 N1 $yN1r N2 $yN2r P2 $yP2 N3 $yN3r; tracks: ch1 $ntr(ch1) ch2 $ntr(ch2) ch3 $ntr(ch3)"
+puts "slice rows (rail y, um): P1 $yP1 N1 $yN1r N2 $yN2r P2 $yP2 N3 $yN3r N4 $yN4 P4 $yP4r; tracks: ch1 $ntr(ch1) ch2 $ntr(ch2) ch3 $ntr(ch3) ch4 $ntr(ch4)"
 }
 
 # ---- pair ----------------------------------------------------------------------------
@@ -706,8 +826,8 @@ proc plabel {name layer x y} {
 foreach {net ch} {VIN ch1 AZTAP ch1 AMP ch1 AZCM ch1 VCM ch1 VBN ch2 VBNC ch2 AZOOS ch3 LAT ch3 VBL ch3} {
     plabel $net m3 0.25 [dict get $tracky $ch $net]
 }
-plabel DA m3 0.25 [dict get $tracky ch3 D]
-plabel DB m3 [expr {2 * $Ws - 0.25}] [dict get $tracky ch3 D]
+plabel DA m3 0.25 [dict get $tracky ch4 D]
+plabel DB m3 [expr {2 * $Ws - 0.25}] [dict get $tracky ch4 D]
 plabel VDDA m4 $xVDD -1.0
 plabel VSS m4 $xVSS -1.0
 plabel TL m1 [expr {$Ws}] [expr {$yUA - ($h0 + $h1) / 2.0}]
