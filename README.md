@@ -29,42 +29,44 @@ bubble-tolerant (popcount) encoder.
 
 A conversion is four CLK slots (CLK = 4 fs): slot 0 compares (LAT and AMP), slots 1-2
 auto-zero (the offset-storage switch closes in slot 2 only, after the preamplifier has
-recovered), slot 3 amplifies. Latency: DVALID rises 3 CLK periods (7.5 ns at 100 MS/s) after
-the compare edge; DOUT holds for the conversion, DVALID is high for one CLK period. A held
+recovered), slot 3 amplifies. Latency: DVALID rises 2.5 CLK periods (6.25 ns at 100 MS/s) after
+the compare edge (CLK's falling edge in slot 0); DOUT holds for the conversion, DVALID is high for one CLK period. A held
 RST_N parks every slice in auto-zero; DVALID stays low until the first whole conversion.
 
 ## Results
 
-Figures of the sign-off run that `.ci/run` made on a clean clone of commit 0723bf9 on
-2026-12-24 (`signoff run signoff/adc.toml -j 8`; the whole CI took 1033 s on 8 cores). Worst of the four corners (tt_27C_1v80, ss_0C_1v70,
-ss_105C_1v70, ff_105C_1v90) unless a corner is named; transistor schematics with estimated
-wire loads (the drawn, extracted pair is not built yet). Verdict: SIGNOFF OPEN.
+Figures of the sign-off run `signoff run signoff/adc.toml -j 8` and
+`signoff run signoff/adc_pair.toml -j 8` made on 2026-12-24 on the tree of this commit less
+its open-items text (40 minutes on 8 cores). Worst of the four corners (tt_27C_1v80,
+ss_0C_1v70, ss_105C_1v70, ff_105C_1v90); the offset, decision, memory and loop-gain rows on
+the drawn pair's extracted netlist (third layout cut), the rest on schematics with the
+floor plan's wire estimates. Verdicts: adc SIGNOFF FAIL in that run, only because the two
+memory rows were not yet on the open-items list (they are now, so the configuration reads
+OPEN); adc_pair SIGNOFF PASS. The linearity headline (every threshold within 0.4 LSB over
+mismatch and corners) is a target until the model measures it.
 
-| Row (the specification's, Part 2) | Limit | Figure | Status |
+| Row | Limit | Figure | Status |
 |---|---|---|---|
 | staircase_code_errors, whole ADC, 100 MS/s | 0 | 0 at every corner | met |
-| supply_power, tt, 100 MS/s | <= 7 mW | 5.06 mW (reference 0.40 mW and IBIAS 0.017 mW apart) | met |
-| residual_offset_sigma, 40 fixed-seed samples | <= 2 mV | 1.24 mV (ff_105C_1v90); 0.80-1.03 mV elsewhere | met |
-| decision_time, 1 mV, both histories | <= 2 ns | 0.99 ns (ss_105C_1v70) | met |
-| residual_offset_sigma_stretch | <= 1 mV (stretch) | 1.24 mV (ff_105C_1v90), 1.03 mV (ss_105C_1v70) | open |
-| staircase_150msps | 0 (stretch) | 0 at tt and ff; 11 (ss_0C) and 19 (ss_105C) of 32 | open |
-| inl_p99, dnl_p99, sndr_median, model_threshold_error | 0.4 LSB, 0.5 LSB, 23 dB, 3 mV | model not built | pending |
+| supply_power, tt, 100 MS/s | <= 7 mW | 4.99 mW | met |
+| residual_offset_sigma (extracted, 40 samples) | <= 2 mV | 1.27 mV (ff_105C_1v90); second slice 1.03 mV | met |
+| decision_time (extracted) | <= 2 ns | 3.00 ns (ss_0C_1v70); 0.80 ns on the schematic | open |
+| residual_offset_sigma_stretch | <= 1 mV | 1.27 mV | open (stretch) |
+| staircase_150msps | 0 | 9 codes (ss_0C_1v70) | open (stretch) |
+| inl_p99, dnl_p99, sndr_median, model_threshold_error | | model not built | pending |
+| pair_nominal_offset (adc_pair, extracted) | <= 1 mV | met at four corners | met |
+| core_threshold_error (whole core, T1 T8 T15) | <= 2 mV | 0.78 mV | met |
+| memory_shift (extracted) | <= 0.5 mV | 0.90 mV (ss_105C_1v70) | open |
+| memory_reset_shift, held_reset_wrong, reset_first_codes | 0.5 mV, 0, 0 | 0.04 mV, 0, 0 | met |
+| loop_gain, loop_gain_pair | >= 7 | 6.08, 5.69 (ff_105C_1v90) | open |
+| gate_loop_tau | <= 0.4 ns | 0.49 ns (ss_0C_1v70) | open |
+| tap_settling | <= 0.1 mV | 0.27 mV | open |
+| capture_slack, phase rows, park rows, switch_ron, tail_headroom, vin_kick | | 0.80 ns; gaps 118 ps; AMP 2.89 ns; park 4.3 ns; 1.28 kohm; 73.6 mV; 0.24 mV | met |
 
-| The project's own rows | Limit | Figure | Status |
-|---|---|---|---|
-| memory_shift (finding R1) | <= 0.5 mV | 0.21 mV (ss_0C_1v70) | met |
-| reset_first_codes (R4) | 0 | 0 | met |
-| loop_gain A k k2 (R2) | >= 7 | 7.07 (ff_105C_1v90) | met |
-| switch_ron (R6) | <= 1.5 kohm | 1.28 kohm (ss_0C_1v70) | met |
-| phase_order_gap, AZ, S_oos, AMP widths (R8) | 100 ps, 4.5, 2.0, 1.5 ns | 148 ps, 4.84, 2.63, 1.61 ns | met |
-| capture_slack (R5) | >= 0 | 2.09 ns (ss_0C_1v70) | met |
-| latch_decision, 8 mV | <= 1.2 ns | 0.99 ns (ss_0C_1v70) | met |
-| tail_headroom | >= 50 mV | 73.6 mV (ss_105C_1v70) | met |
-| tap_settling (R13) | <= 0.1 mV | 0.49 mV (ss_105C_1v70) | open |
-| ctrl_phases, ctrl_codes (logic at transistor level) | 0 | 0 | met |
-
-Open items and their reasons: `signoff/pending` (printed by `make test`). The review of the
-plan's findings: doc/review.md; design failures: doc/failures.md.
+The drawn pair is 104.7 x 133.1 um (13,939 um2), picture in doc/adc_pair.png. Open items
+and their reasons: `signoff/pending` (printed by `make test`). Design description:
+doc/design.md; review table: doc/review.md; reviewer's cases: doc/design_review.rst;
+corner crossings: doc/corners.md; design failures: doc/failures.md.
 
 ## Set-up and use
 
