@@ -89,6 +89,24 @@ that showed them (`signoff sim signoff/adc.toml BENCH --corner CORNER`).
   -2.4 mV, the rest traced to the latch's inner nodes la/lb (latb to la 2.87 fF against
   1.22 to lb).
 
+- **Extracted pair, decision time 2.99 ns at tt** (decision bench; 0.80 ns on the
+  schematic). Cause: the latch's inner nets (la, lb, xa, xb, lan, lbn, sn, rn) carry
+  13-23 fF of wiring against a few fF of gate load in the schematic, and the first output
+  inverter (0.42 um) drove lan's 13 fF slowly. Fixes tried: that inverter 0.84 um on both
+  devices (2.59 ns at tt, second cut); third cut with the latch crossover and the strobe,
+  foot and SR latch moved out of the latch channel (2.25 ns at tt, 3.00 ns at ss_0C_1v70,
+  sign-off run 2026-12-24). Open: a compact latch is the next fix.
+- **Extracted pair, memory shift 0.90 mV at ss_105C_1v70** (sign-off run 2026-12-24; 0.04
+  mV at tt on the schematic). Likely cause: the same slow latch. Open.
+- **Third layout cut, offset +9.0 / +8.8 mV with D at mid-rail at capture:** the foot-delay
+  net latd grew from 10 to 30 fF on its weak inverter, so the foot closed late. Fix: the
+  foot halves moved under W2's sources, latd 7.4 fF.
+- **Decision bench voided on the extracted pair** (a missing pre-SR vector): probes built
+  with the slice letter spliced in were not renamed to the flat extracted names. Fix:
+  literal probes per slice.
+- **Memory shifts read +/-0.016 mV with no real shift:** the history and no-history
+  bisections used different grids. Fix: one grid, centred on the no-history result.
+
 ## Layout of the pair (layout/adc_pair.tcl)
 - Square vias failed the one-side enclosure rules (via.5a, via2.4a, via3.4). Fix: via1
   0.26 x 0.32 um, via2 and via3 0.34 x 0.40 um.

@@ -16,7 +16,7 @@ The second review's cases are in doc/design_review.rst.
 
 | Finding | Covered by | Figure (run A) | Status |
 |---|---|---|---|
-| R1 memory through Coos | RTL: S_oos closed in slot 2 only (rtl/adc_phases.sv, checked by the RTL test); memory bench, row memory_shift (max 0.5 mV); decision bench, both histories | shift_mv 0.21 mV (ss_0C_1v70); decision after same-side and opposite-side history 0.99 ns, no wrong decision | met (schematic) |
+| R1 memory through Coos (first cut; second cut: memory_shift 0.90 mV at ss_105C_1v70 on the extracted pair, open) | RTL: S_oos closed in slot 2 only (rtl/adc_phases.sv, checked by the RTL test); memory bench, row memory_shift (max 0.5 mV); decision bench, both histories | shift_mv 0.21 mV (ss_0C_1v70); decision after same-side and opposite-side history 0.99 ns, no wrong decision | met (schematic) |
 | R2 loop gain with the Coos divider | preamp bench, row loop_gain (A k k2 >= 7) | akk2 7.07 at ff_105C_1v90 (11.0 at ss_0C_1v70), with Coos 8 x 8 um | met |
 | R3 INL budget with the 95% confidence factor | the model bench (60-seed mismatch run, 1.22 factor) | not built | planned for the model step (signoff/pending: inl_p99) |
 | R4 first conversion after reset | RTL test (resets in every slot, held reset, first dvalid code); adc bench reset case, row reset_first_codes | 0 wrong codes after a mid-conversion reset at all four corners, three DVALIDs each | met |
@@ -41,8 +41,8 @@ results give.
 |---|---|---|---|
 | R14 the whole core's end thresholds are not the one-slice bench's | core bench (whole core, every slice clocked, real ladder, bias and adc_phgen), rows core_threshold_error (<= 2 mV) and vin_kick (<= 0.5 mV); compare edge on CLK's falling edge in slot 0 (AMP 2.89 ns at ss); S_tapn; the pair benches take adc_phgen's timing at their corner; core_bisect checks the method | worst 0.78 mV (ss_0C_1v70), 0.25-0.78 mV over four corners; VIN 0.24 mV (ss_105C_1v70) (hand runs); T15 by bisection +0.73 mV against +0.72 mV by the method at ss_105C_1v70, +0.67 against +0.78 at ss_0C_1v70 (core_bisect, hand runs) | met |
 | R15 S_cm's injection two to five times its budget | AZCM falls 2D after AZOOS rises (phgen rows phase_store_width >= 1.5 ns, phase_order_gap); S_cm PMOS alone; S_tapn makes the two gates' networks alike; residual split below | store window 2.08 ns (phgen, ss_0C_1v70); the pair's nominal offset -0.06 mV at tt on the schematic, +0.21/-0.18 mV extracted (offset, hand runs) | met; split recorded below |
-| R16 loop gain on 3-5 fF guesses inside the cells | wire estimates moved to cells/adc_wires.spice (schematic only) at floor-plan figures; the drawn cells hold devices only; A k k2 in place on the extracted pair (pairgain) | preamp bench 6.08 at ff_105C_1v90; pairgain extracted 5.70 at ff_105C_1v90 | open (signoff/pending: loop_gain, loop_gain_pair) |
-| R17 a reset stores a saturated preamp output | park with AZOOS behind an RC delay; memory_reset bench (full-scale sample, then a one-period reset 0.1 ns before a CLK edge and in mid-slot), rows memory_reset_shift(_b); adc bench moves VIN across the reset | reset shift 0 mV at tt, extracted (memory_reset, hand run); park_oos_ns 4.3-6.7 ns (phgen) | met at tt; four corners in the sign-off run |
+| R16 loop gain on 3-5 fF guesses inside the cells | wire estimates moved to cells/adc_wires.spice (schematic only) at floor-plan figures; the drawn cells hold devices only; A k k2 in place on the extracted pair (pairgain) | preamp bench 6.08 at ff_105C_1v90; pairgain extracted 5.69 at ff_105C_1v90 (sign-off run) | open (signoff/pending: loop_gain, loop_gain_pair) |
+| R17 a reset stores a saturated preamp output | park with AZOOS behind an RC delay; memory_reset bench (full-scale sample, then a one-period reset 0.1 ns before a CLK edge and in mid-slot), rows memory_reset_shift(_b); adc bench moves VIN across the reset | reset shift 0.04 mV worst of four corners, extracted (memory_reset, sign-off run); park_oos_ns 4.3-6.7 ns (phgen) | met |
 | R18 the one-slice offset tilts with the tap | core bench prints th_t1_mv, th_t8_mv, th_t15_mv at every corner; memory bench prints them for the pair | core: T1 -0.01 to +0.30, T8 -0.09 to +0.06, T15 -0.16 to +0.78 mV | met |
 | R19 the pins load their sources unstated | every bench feeds VCM through 50 ohm and the ladder ends through 0.25 ohm (design description, section 6) | tap_dc_err 0.19-0.25 mV from the 0.25 ohm (ladder) | benches done; datasheet requirement pending |
 | R20 the measurement code accepts inputs it cannot judge | refusals with known-answer tests | not built (the model's issue) | open (with the model) |
