@@ -14,7 +14,10 @@ adc bench: the whole ADC on transistors converts the staircase; supply power; re
 * (code 9); RST_N falls in slot 3 of conversion 33 (mid-conversion) for three periods, VIN
 * moves to 4.5 LSB (code 4) while the reset is held, and the reset is released; every
 * DVALID after RST_N falls must carry code 4 (a stale code 9 is an error), and at least two
-* must come.
+* must come. The reset case runs up to 100 MS/s, where the row reset_first_codes judges it;
+* a faster run (the 150 MS/s stretch, whose row judges the staircase alone) ends just after
+* the staircase's last code, which saves about a seventh of its run (reset_case = 0 in
+* adc_meta.txt).
 * Saved: DOUT, DVALID, VIN's source, the supply, reference and bias quantities only.
 * benches/adc_post.py judges the waveform: code_errors, reset_errors, p_supply_mw,
 * p_ref_mw, p_bias_mw.
@@ -27,13 +30,15 @@ adc bench: the whole ADC on transistors converts the staircase; supply power; re
 .param fs_mhz=100
 .param tclk={1e-6/(4*fs_mhz)} tr=50p
 .param e_r={4.5*tclk} tq={8*tclk} tv0={e_r+0.5*tclk}
-.param trst={e_r+134.3*tclk} tstop={trst+22*tclk}
+.param rcase={fs_mhz > 100 ? 0 : 1}
+.param trst={e_r+134.3*tclk} tstop={rcase > 0.5 ? trst+22*tclk : trst+0.5*tclk}
 .param lsb=0.025
 .csparam tclk={tclk}
 .csparam e_r={e_r}
 .csparam trst={trst}
 .csparam tstop={tstop}
 .csparam fs_mhz={fs_mhz}
+.csparam rcase={rcase}
 
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vdd}
@@ -84,7 +89,14 @@ Cl4 dvalid 0 10f
 * against about 840 s at 50 ps, with the same codes and 5.003 against 4.994 mW (hand run,
 * 2026-12-24). Each staircase input lies half an LSB from its thresholds, far from where
 * the step could matter. No .noise runs here.
-.options klu
+* Device bypass (a device whose terminal voltages moved less than the tolerances is not
+* evaluated again): in a 60 ns run at tt the transient took 104 s against 131 s without it
+* (hand runs side by side, 2026-12-24); whole runs with it gave the CI run's codes (0 wrong,
+* reset case right) and supply power within 0.1% (5.582 against 5.580 mW at tt_27C_1v80,
+* 5.957 against 5.953 mW at ss_105C_1v70 and 150 MS/s). Of the transistor benches only
+* this one and the logic's (ctrl, phgen) use it: here every input lies half an LSB from
+* its thresholds, while the pair benches resolve inputs to 0.05 mV.
+.options klu bypass=1
 
 .control
 set wr_singlescale
@@ -95,6 +107,7 @@ echo "e_r = $&e_r" >> adc_meta.txt
 echo "trst = $&trst" >> adc_meta.txt
 echo "tstop = $&tstop" >> adc_meta.txt
 echo "fs_mhz = $&fs_mhz" >> adc_meta.txt
+echo "reset_case = $&rcase" >> adc_meta.txt
 tran 100p $&tstop
 wrdata adc_wave.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dvalid) v(vin_src) v(ibias) i(vdda) i(vddd) i(vrefh) i(vrefl) i(vvcm)
 echo "adc_wave_written = 1"

@@ -1,7 +1,9 @@
 """Judges the adc bench's waveform (the specification, Part 3: staircase, supply power).
 
 Reads adc_meta.txt and adc_wave.txt that benches/adc.sp wrote in $SIGNOFF_DIR and prints
-code_errors, conversions, reset_errors, reset_dvalids, p_supply_mw, p_ref_mw, p_bias_mw.
+code_errors, conversions, reset_errors, reset_dvalids, p_supply_mw, p_ref_mw, p_bias_mw;
+a run without the reset case (reset_case = 0, faster than 100 MS/s, where no row judges
+it) prints reset_case = 0 and no reset figures.
 Anything it can't read or place is an error (non-zero exit), never a zero.
 With --codes RUN_DIR (the main job, `make adc`) it also prints each conversion's code.
 """
@@ -32,7 +34,7 @@ def read_meta(path):
                     meta[key.strip()] = float(value)
     except (OSError, ValueError) as exc:
         raise m.WaveformError(f"{path}: {exc}") from exc
-    for key in ("tclk", "e_r", "trst", "tstop"):
+    for key in ("tclk", "e_r", "trst", "tstop", "reset_case"):
         if key not in meta:
             raise m.WaveformError(f"{path}: no {key}")
     return meta
@@ -85,7 +87,10 @@ def judge(run_dir, vdd):
     # stale code from before the reset is an error), and at least two come (the release
     # enters slot 1 at trst + 5.7 tclk, so the first valid DVALID rises at trst + 13.7 tclk and
     # the second at trst + 17.7 tclk, before tstop = trst + 22 tclk)
+    reset_case = meta["reset_case"] > 0.5
     after = [int(c) for tr, c in zip(rises, codes) if tr > trst]
+    if not reset_case and after:
+        raise m.WaveformError(f"a run without the reset case has {len(after)} DVALID pulses after trst")
     reset_errors = sum(1 for c in after if c != RESET_CODE) + max(0, 2 - len(after))
 
     # power over the staircase's whole conversions, slot 1 of conversion 0 to 32 conversions on
@@ -101,15 +106,14 @@ def judge(run_dir, vdd):
     p_ref = mean_power(-(1.1 * w["i(vrefh)"] + 0.7 * w["i(vrefl)"] + 1.1 * w["i(vvcm)"]))
     p_bias = mean_power(20e-6 * w["v(ibias)"])
     table = [(j, j // PER_STEP, seen.get(j)) for j in range(n_conv)]
-    return table, after, {
-        "code_errors": errors,
-        "conversions": len(seen),
-        "reset_errors": reset_errors,
-        "reset_dvalids": len(after),
-        "p_supply_mw": 1e3 * p_supply,
-        "p_ref_mw": 1e3 * p_ref,
-        "p_bias_mw": 1e3 * p_bias,
-    }
+    figures = {"code_errors": errors, "conversions": len(seen)}
+    if reset_case:
+        figures.update({"reset_errors": reset_errors, "reset_dvalids": len(after)})
+    else:
+        figures["reset_case"] = 0
+        after = None
+    figures.update({"p_supply_mw": 1e3 * p_supply, "p_ref_mw": 1e3 * p_ref, "p_bias_mw": 1e3 * p_bias})
+    return table, after, figures
 
 
 def vdd_of_run(run_dir):
@@ -142,7 +146,10 @@ def main():
         for j, step, code in table:
             mark = "" if code == step else "   <- wrong"
             print(f"{j:10d}  {step:4d}  {'-' if code is None else code:>4}{mark}")
-        print(f"after the mid-conversion reset: codes {after} (VIN at code {RESET_CODE})")
+        if after is None:
+            print("no reset case in this run (faster than 100 MS/s)")
+        else:
+            print(f"after the mid-conversion reset: codes {after} (VIN at code {RESET_CODE})")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
     return 0

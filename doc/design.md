@@ -102,7 +102,7 @@ with a whole auto-zero, AMP and LAT after release.
 
 INL budget: 3.4 x 1.22 x sigma + systematic + ladder <= 10 mV (99th percentile of the
 largest of 15 thresholds; 1.22 is the 95% confidence factor of a 60-seed sigma). It is
-judged by the model (not built yet).
+judged by the model's rows inl_p99 and dnl_p99 (section 8; README, Results).
 
 ## 5. Benches (plain ngspice decks in benches/; figures printed as name = value)
 
