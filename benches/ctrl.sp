@@ -70,17 +70,17 @@ Cdv dvalid 0 10f
 * three-stage encoder with its 56 flops and clock gates takes 226 s with KLU, to 95 ns).
 * Device bypass (a device whose terminal voltages moved less than the tolerances is not
 * evaluated again): the same checks and printed delays at tt_27C_1v80 in 86 s against
-* 120 s, the logic's power 0.7% apart (hand runs side by side, 2026-12-24)
+* 120 s on a 50 ps step, the logic's power 0.7% apart (hand runs side by side,
+* 2026-12-24); on the 20 ps step, phase_errors 0 at ss_0C_1v70 with LATR at 1.145 ns
 .options klu bypass=1
 
 .control
 save v(vddd) v(clk) v(azr) v(oosr) v(ampr) v(latr) v(park) v(dvalid) v(dout0) v(dout1) v(dout2) v(dout3) i(vdd) i(vclk)
 * to 95 ns: the last dvalid pulse (rise 36, 91.275 ns) and its code sample 1.25 ns later.
-* A 50 ps step ceiling: against 20 ps (both without bypass), the same phase and code
-* checks (0 and 0) at tt_27C_1v80, in 131 s against 219 s (hand runs side by side,
-* 2026-12-24); the logic's power moved 0.6% and the edge delays printed beside the checks
-* by 5-20 ps (lat_dly_ps 815 against 795), which no row judges
-tran 5p 95n 0 50p
+* The 20 ps step ceiling stays: a 50 ps one printed LATR's edge 20-55 ps late and failed
+* the phase check at ss_0C_1v70, where LATR rises 5 ps before the bench reads it (CI run of
+* commit 3cad2c2, 2026-12-24; doc/failures.md)
+tran 5p 95n 0 20p
 * Everything below reads a copy on a uniform 5 ps grid (linearize), by index, so no
 * measure can fail and none prints. Comparisons are written gt, lt, eq, ne, le: '>' on a
 * control line would be a redirection.

@@ -11,12 +11,10 @@ memory bench: threshold shift of both slices of the pair after a full-scale samp
 * The slice under test has its own tap at the test value and the pair's other taps one
 * unit (25 mV) apart: slice A with TL, TA, TB = tap - 25 mV, tap, tap + 25 mV; slice B
 * with TL, TA, TB = tap - 50 mV, tap - 25 mV, tap.
-* Brackets, small where it is safe: with no history +/-3.1 mV around the tap (seven
-* halvings to a final step d of 0.048 mV; the nominal thresholds lie within 1.3 mV of their
-* taps at every corner, CI run of 2026-12-24), with a history 64 d (3.1 mV) centred on the
-* no-history result and on its grid (six halvings), so an unchanged threshold gives a
-* shift of exactly zero and any shift is a whole number of steps d; a bracket holds only
-* when trials at
+* Brackets, small where it is safe: with no history +/-10 mV around the tap (nine halvings
+* to a final step d of 0.039 mV), with a history 64 d (2.5 mV) centred on the no-history
+* result and on its grid (six halvings), so an unchanged threshold gives a shift of exactly
+* zero and any shift is a whole number of steps d; a bracket holds only when trials at
 * both its final ends have decided as expected, else the search is repeated once over
 * +/-30 mV around the tap, and a search that still does not hold stops the bench.
 .include benches/inc/pair_fixture.sp
@@ -85,8 +83,8 @@ foreach s a b
         let lo = taps - 0.03
         let hi = taps + 0.03
         if tries eq 0
-          let lo = taps - 0.0031
-          let hi = taps + 0.0031
+          let lo = taps - 0.01
+          let hi = taps + 0.01
           if md gt 0
             let lo = lo0 - 32*d0
             let hi = lo0 + 32*d0
@@ -95,7 +93,7 @@ foreach s a b
         let sawlo = 0
         let sawhi = 0
         let n = 0
-        while ((hi - lo) gt 0.05e-3) and (n lt 16)
+        while ((hi - lo) gt 0.04e-3) and (n lt 16)
           let mid = 0.5*(lo + hi)
           let hv = mid
           if md eq 1

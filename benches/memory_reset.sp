@@ -30,12 +30,10 @@ memory_reset bench: threshold shift of both slices after a full-scale sample cut
 * held_reset_wrong counts the wrong decisions of both slices (four cases a slice and tap).
 * Taps: T8 (0.9 V) for slice A with TL, TA, TB = 0.875, 0.9, 0.925 V and for slice B with
 * 0.85, 0.875, 0.9 V; the list of taps (foreach k) may take 1 and 15 as well.
-* Brackets, small where it is safe: with no history +/-3.1 mV around the tap (seven
-* halvings to a final step d of 0.048 mV; the nominal thresholds lie within 1.3 mV of their
-* taps at every corner, CI run of 2026-12-24), with a history 64 d (3.1 mV) centred on the
-* no-history result and on its grid (six halvings), so an unchanged threshold gives a
-* shift of exactly zero and any shift is a whole number of steps d; a bracket holds only
-* when trials at
+* Brackets, small where it is safe: with no history +/-10 mV around the tap (nine halvings
+* to a final step d of 0.039 mV), with a history 64 d (2.5 mV) centred on the no-history
+* result and on its grid (six halvings), so an unchanged threshold gives a shift of exactly
+* zero and any shift is a whole number of steps d; a bracket holds only when trials at
 * both its final ends have decided as expected, else the search is repeated once over
 * +/-30 mV around the tap, and a search that still does not hold stops the bench.
 .include benches/inc/pair_fixture.sp
@@ -132,8 +130,8 @@ foreach s a b
           let lo = taps - 0.03
           let hi = taps + 0.03
           if tries eq 0
-            let lo = taps - 0.0031
-            let hi = taps + 0.0031
+            let lo = taps - 0.01
+            let hi = taps + 0.01
             if md gt 0
               let lo = lo0 - 32*d0
               let hi = lo0 + 32*d0
@@ -142,7 +140,7 @@ foreach s a b
           let sawlo = 0
           let sawhi = 0
           let n = 0
-          while ((hi - lo) gt 0.05e-3) and (n lt 16)
+          while ((hi - lo) gt 0.04e-3) and (n lt 16)
             let mid = 0.5*(lo + hi)
             let hv = mid
             if md eq 1

@@ -4,9 +4,8 @@ offset bench: residual input offset of both slices of the pair after auto-zero
 * full conversions after each change of the input: each trial is a new transient from the
 * park with the new input (conversions 0 and 1 after the release both see it) and the
 * decision of conversion 1 is judged at its capture edge (start of its slot 2).
-* The bracket is +/-3.1 mV (+/-30 mV if the decision does not flip inside it), halved to
-* 0.05 mV or less (seven steps, 0.048 mV); an end is simulated only if the search never
-* left it.
+* The bracket is +/-10 mV (+/-30 mV if the decision does not flip inside it), halved to
+* 0.04 mV or less (nine steps); an end is simulated only if the search never left it.
 * Slice A is searched with TA at 0.9 V (TL 0.875, TB 0.925 V), then slice B with TB at
 * 0.9 V (TA 0.875, TL 0.85 V), in one run, so under mismatch both slices of one sample are
 * measured. Prints vos_mv (slice A, the specification's figure) and vos_b_mv (slice B),
@@ -46,21 +45,19 @@ foreach s a b
     alter vta dc = 0.875
     alter vtb dc = 0.9
   end
-  * the bracket: +/-3.1 mV, about 2.3 sigma of the worst slice and corner (1.35 mV, slice
-  * B at ff_105C_1v90 in the CI run of 2026-12-24), so about 2-3% of the searches need the
-  * wide one; seven halvings against the nine of +/-10 mV. The bisection tests only
-  * midpoints; an end of the bracket that the search never left is tested at the end (it
-  * must decide as expected), and if it does not, the search is run again once in +/-30 mV
-  * (eleven halvings), so a flip outside the bracket is never read as one at its edge
+  * the bracket: +/-10 mV (about ten sigma). The bisection tests only midpoints; an end of
+  * the bracket that the search never left is tested at the end (it must decide as
+  * expected), and if it does not, the search is run again once in +/-30 mV, so a flip
+  * outside the bracket is never read as one at its edge
   let ok = 0
-  let w = 0.0031
+  let w = 0.01
   let tries = 0
   while (ok lt 1) and (tries lt 2)
     let ok = 1
     let lo = -w
     let hi = w
     let n = 0
-    while ((hi - lo) gt 0.05e-3) and (n lt 16)
+    while ((hi - lo) gt 0.04e-3) and (n lt 16)
       let mid = 0.5*(lo + hi)
       let vv = 0.9 + mid
       alter vin dc = $&vv

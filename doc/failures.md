@@ -245,3 +245,11 @@ that showed them (`signoff sim signoff/adc.toml BENCH --corner CORNER`).
 - **A decision read as 'no decision'** at ss_0C_1v70 (decision and memory benches): D at
   -3.5e-7 V, zero with numerical noise, tripped a guard `dm lt 0` meant to catch a failed
   measure. Fix: the guard's sentinel is -1 and the test `dm lt -0.5`.
+- **The ctrl bench failed at ss_0C_1v70 on a 50 ps step** (phase_errors 8 in the clean-clone
+  CI run of commit 3cad2c2, 2026-12-24; 0 at tt_27C_1v80 and ss_105C_1v70 in the hand runs
+  that chose the step). Cause: the bench reads LATR 0.1 ns before the CLK rise that ends the
+  low half of slot 0, and at ss_0C_1v70 LATR rises 1.145 ns after CLK's fall (20 ps step),
+  5 ps before that read; the 50 ps step printed the edge 55 ps later (1.200 ns), past it.
+  Fix: the 20 ps step ceiling is back (phase_errors 0 at ss_0C_1v70 with device bypass, hand
+  run). The 5 ps margin of that read at ss_0C is the bench's convention, not a limit of the
+  logic: the phgen bench's capture_slack carries LAT's delay to the capture edge.
