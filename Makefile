@@ -2,9 +2,9 @@
 #   make setup   install what the project uses (Python packages; Debian packages if missing)
 #   make adc     the main job: the whole ADC on transistors converts the staircase at
 #                typical (tt_27C_1v80, 100 MS/s) and prints its codes and power (about
-#                11 minutes on one core)
+#                12 minutes on one core)
 #   make test    pytest, the pair's layout, the sign-off runs of both configurations, then
-#                the open items (signoff/pending); 58 minutes on 8 cores (CI run of 2026-12-24)
+#                the open items (signoff/pending); 45 minutes on 8 cores (CI run of 2026-12-24)
 #   make rtl     the control logic's RTL test, synthesis and SPICE netlist
 #   make layout  the drawn slice pair: build/layout/adc_pair.gds (Magic, seconds)
 #   make datasheet-runs   the datasheet's hand runs on the extracted pair (no row judges
@@ -26,7 +26,7 @@ setup:
 	bash scripts/setup.sh
 
 adc: setup
-	@echo "make adc: the whole ADC on transistors at $(CORNER), 100 MS/s: about 11 minutes on one core (started $$(date +%H:%M))"
+	@echo "make adc: the whole ADC on transistors at $(CORNER), 100 MS/s: about 12 minutes on one core (started $$(date +%H:%M))"
 	signoff sim signoff/adc.toml adc --corner $(CORNER) --at fs_mhz=100
 	$(PYTHON) benches/adc_post.py --codes build/signoff/adc.sim.adc/spec/adc/$(CORNER)*
 	@echo "make adc: done at $$(date +%H:%M)"

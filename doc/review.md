@@ -50,7 +50,7 @@ results give.
 | R22 smaller PMOS-only S_cm and S_oos with half dummies | S_cm and S_oos PMOS alone, no dummy; S_cm its own cell (adc_cmswitch, 20 um, fourth cut); tap window row phase_tap_width >= 4.5 ns; gate loop row gate_loop_tau <= 0.4 ns | tap window 5.12 ns (phgen); gate loop 0.389 ns at ss_0C_1v70 (tgate, fourth cut, hand run; 0.494 ns with the 10 um S_cm) | met (the CI run's figure in the README) |
 | R23 loop gain at the floor-plan estimates | preamp and pairgain rows at >= 7, not bought with capacitance | as R16 | open, three attempts (signoff/pending) |
 | R24 an output equaliser resets the preamp to the wrong balance | no equaliser: more AMP time (compare edge mid-slot 0) and less charge (S_tapn keeps no charge on VIN) | AMP 2.89 ns at ss (phgen); VIN 0.24 mV at the compare edge (core) | met |
-| R25 the CI table exceeded its budget | pair benches copy adc_phgen's edges; offset bracket +/-10 mV to 0.04 mV with its ends simulated only when needed; KLU where measured faster (phgen, ctrl); the adc bench at a 100 ps step; crossings, core_bisect, the offset split and the datasheet's runs are hand runs | the CI run of 2026-12-24 took 58 minutes on 8 cores (spec 42 minutes, faults 15 minutes): the 160 locked offset samples, eight whole-ADC runs and the model bench with its fault rerun | open: over the 30-minute aim |
+| R25 the CI table exceeded its budget | pair benches copy adc_phgen's edges; offset bracket +/-10 mV to 0.04 mV with its ends simulated only when needed; KLU where measured faster (phgen, ctrl); the adc bench at a 100 ps step; device bypass in the whole-ADC bench and the logic's benches (adc, phgen, ctrl), measured side by side; the 150 MS/s runs end after the staircase (the reset case is judged at 100 MS/s); the model's planted fault aimed at the row dnl_p99_typical, one corner; crossings, core_bisect, the offset split and the datasheet's runs are hand runs | the CI run of commit ed21299 (2026-12-24) took 45 minutes on 8 cores (58 before these changes): spec 37 minutes and 288 CPU-minutes (adc 88, offset 86, model 31, memory_reset 25, memory 16, phgen 12, ctrl 12, core 5, decision 5, flow 2, ladder 2, latch 1, pairgain, preamp, logic, tgate and bias under 1 each: each bench's run folders, first to last file), faults 8 minutes (the model at tt_27C_1v80, 8 CPU-minutes), the pair's layout and sign-off 1 minute. Tried and not kept: offset and memory brackets of +/-3.1 mV (20% fewer trials, no time saved: the trials near the threshold, where the latch regenerates slowly, cost the most), a 50 ps step in ctrl (failed its phase check at ss_0C_1v70, doc/failures.md), 10 and 20 ps steps in phgen, ngspice's abstol, vntol and rshunt on the whole ADC (no gain) | open: over the aim of 30 minutes and 200 CPU-minutes; the benches of the locked rows alone take about 220 CPU-minutes (signoff/pending, ci_time) |
 
 ### The residual offset's split (R15), schematic pair, 40 fixed-seed samples
 
