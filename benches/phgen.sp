@@ -100,8 +100,9 @@ Cw5 lat 0 100f
 * KLU: the same figures as the default solver in 88% of its time (tt_27C_1v80, side by
 * side: 234 s against 266 s); the 5 ps step stays, since 20 ps moved gap_min_ps by 4 ps at
 * ff_105C_1v90 and 10 ps stopped on 'timestep too small' at 37.5 ns at ff_105C_1v90 and
-* ss_105C_1v70 (hand runs, 2026-12-24). Device bypass (a device whose terminal voltages moved less than the
-* tolerances is not evaluated again): every printed edge figure within 1 ps of the run
+* ss_105C_1v70 (hand runs, 2026-12-24). Device bypass (a device whose terminal voltages
+* moved less than the tolerances is not evaluated again): every printed edge figure within
+* 1 ps of the run
 * without it (gap_min_ps 169.88 against 169.91 at tt_27C_1v80, 117.71 against 117.71 at
 * ff_105C_1v90), in 166 s against 218 s at tt (hand runs side by side, 2026-12-24)
 .options klu bypass=1

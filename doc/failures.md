@@ -253,3 +253,8 @@ that showed them (`signoff sim signoff/adc.toml BENCH --corner CORNER`).
   Fix: the 20 ps step ceiling is back (phase_errors 0 at ss_0C_1v70 with device bypass, hand
   run). The 5 ps margin of that read at ss_0C is the bench's convention, not a limit of the
   logic: the phgen bench's capture_slack carries LAT's delay to the capture edge.
+- **The phgen bench stopped on a 10 ps step** ('timestep too small' at 37.5 ns, trouble at
+  the branch of the ideal source on vbl, at ff_105C_1v90 and ss_105C_1v70; hand runs of
+  2026-12-24 choosing a cheaper step for CI time). Cause: not found; the same deck runs at
+  5 ps and at 20 ps. Fix: the 5 ps step stays (20 ps moved gap_min_ps by 3-4 ps), and
+  device bypass alone cuts the run by about a quarter.

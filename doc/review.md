@@ -41,11 +41,11 @@ results give.
 |---|---|---|---|
 | R14 the whole core's end thresholds are not the one-slice bench's | core bench (whole core, every slice clocked, real ladder, bias and adc_phgen), rows core_threshold_error (<= 2 mV) and vin_kick (<= 0.5 mV); compare edge on CLK's falling edge in slot 0 (AMP 2.89 ns at ss); S_tapn; the pair benches take adc_phgen's timing at their corner; core_bisect checks the method | worst 0.78 mV (ss_0C_1v70), 0.25-0.78 mV over four corners; VIN 0.24 mV (ss_105C_1v70) (hand runs); T15 by bisection +0.73 mV against +0.72 mV by the method at ss_105C_1v70, +0.67 against +0.78 at ss_0C_1v70 (core_bisect, hand runs) | met |
 | R15 S_cm's injection two to five times its budget | AZCM falls 2D after AZOOS rises (phgen rows phase_store_width >= 1.5 ns, phase_order_gap); S_cm PMOS alone; S_tapn makes the two gates' networks alike; residual split below | store window 2.08 ns (phgen, ss_0C_1v70); the pair's nominal offset -0.06 mV at tt on the schematic, +0.21/-0.18 mV extracted (offset, hand runs) | met; split recorded below |
-| R16 loop gain on 3-5 fF guesses inside the cells | wire estimates moved to cells/adc_wires.spice (schematic only) at floor-plan figures; the drawn cells hold devices only; A k k2 in place on the extracted pair (pairgain) | preamp bench 5.97 at ff_105C_1v90 and pairgain extracted 5.48 at ff_105C_1v90 (CI run of 2026-12-24, fourth cut; 6.08 and 5.69 on the third); earlier: 90 (sign-off run) | open (signoff/pending: loop_gain, loop_gain_pair) |
-| R17 a reset stores a saturated preamp output | park with AZOOS behind an RC delay; memory_reset bench (full-scale sample, then a one-period reset 0.1 ns before a CLK edge and in mid-slot), rows memory_reset_shift(_b); adc bench moves VIN across the reset | reset shift 0.04 mV worst of four corners, extracted (memory_reset, sign-off run); park_oos_ns 4.3-6.7 ns (phgen) | met |
+| R16 loop gain on 3-5 fF guesses inside the cells | wire estimates moved to cells/adc_wires.spice (schematic only) at floor-plan figures; the drawn cells hold devices only; A k k2 in place on the extracted pair (pairgain) | preamp bench 5.97 at ff_105C_1v90 and pairgain extracted 5.48 at ff_105C_1v90 (CI run of 2026-12-24, fourth cut; 6.08 and 5.69 on the third) | open (signoff/pending: loop_gain, loop_gain_pair) |
+| R17 a reset stores a saturated preamp output | park with AZOOS behind an RC delay; memory_reset bench (full-scale sample, then a one-period reset 0.1 ns before a CLK edge and in mid-slot), rows memory_reset_shift(_b); adc bench moves VIN across the reset (row reset_first_codes, in its 100 MS/s runs; the 150 MS/s runs end after the staircase, since no row judges the reset case there) | reset shift 0.04 mV worst of four corners, extracted (memory_reset, sign-off run); reset_first_codes 0 at four corners (adc, CI run of commit ed21299); park_oos_ns 4.3-6.7 ns (phgen) | met |
 | R18 the one-slice offset tilts with the tap | core bench prints th_t1_mv, th_t8_mv, th_t15_mv at every corner; memory bench prints them for the pair | core: T1 -0.01 to +0.30, T8 -0.09 to +0.06, T15 -0.16 to +0.78 mV | met |
 | R19 the pins load their sources unstated | every bench feeds VCM through 50 ohm and the ladder ends through 0.25 ohm (design description, section 6) | tap_dc_err 0.19-0.25 mV from the 0.25 ohm (ladder) | met: the datasheet (section 4) states each pin's source requirement with the adc bench's pin currents of the CI run (scripts/ds_pins.py) |
-| R20 the measurement code accepts inputs it cannot judge | refusals with known-answer tests in meas/adcmeas.py: a sine record that is not coherent, non-finite values, a waveform file cut inside its last line (tests/test_meas.py) | the tests pass in the CI run of 2026-12-24 | met |
+| R20 the measurement code accepts inputs it cannot judge | refusals with known-answer tests in meas/adcmeas.py: a sine record that is not coherent, non-finite values, a waveform file cut inside its last line (tests/test_meas.py); the adc bench's judge refuses a run record that does not say whether it holds the reset case, and a record without it whose waveform has codes after the reset (tests/test_adc_post.py) | the tests pass in the CI run of 2026-12-24 (32 tests in that of commit dd7984c) | met |
 | R21 the park cannot be slot 2's vector | PARK output of the logic and input of adc_phgen; RTL test checks the park vector against every slot's; phgen rows park_vector, park_oos_delay; memory_reset's held reset with no clock | park vector 0 errors; AZOOS 4.3-6.7 ns after PARK (phgen); held reset: 0 wrong (memory_reset, tt) | met |
 | R22 smaller PMOS-only S_cm and S_oos with half dummies | S_cm and S_oos PMOS alone, no dummy; S_cm its own cell (adc_cmswitch, 20 um, fourth cut); tap window row phase_tap_width >= 4.5 ns; gate loop row gate_loop_tau <= 0.4 ns | tap window 5.12 ns (phgen); gate loop 0.389 ns at ss_0C_1v70 (tgate, fourth cut, hand run; 0.494 ns with the 10 um S_cm) | met (the CI run's figure in the README) |
 | R23 loop gain at the floor-plan estimates | preamp and pairgain rows at >= 7, not bought with capacitance | as R16 | open, three attempts (signoff/pending) |
