@@ -6,15 +6,18 @@
 //
 // What it models (design description, sections 3 and 6; the specification, Part 3):
 //   - thresholds T_k = VREFL + k (VREFH - VREFL)/16, k = 1..15, the ideal ladder's taps;
-//   - the code is the number of thresholds below VIN at the compare edge, the fall of CLK in
-//     slot 0 (no offset, noise, kick or settling of the transistors);
+//   - the code is the number of thresholds below VIN at the fall of CLK in slot 0 (the macro
+//     compares later, at LAT's rise at the slices; no offset, noise, kick or settling of the
+//     transistors, nor the bias's settling after power-up);
 //   - the conversion-control logic's cycle behaviour (rtl/adc_ctrl.sv): CLK at 4 fs, four
 //     slots a conversion; RST_N low parks the ADC at once (DOUT 0, DVALID 0, without a
 //     clock); release passes a two-flop synchroniser and enters slot 1 at the third rising
 //     CLK edge that sees RST_N high; DOUT changes and DVALID rises at the rising edge that
-//     starts the next conversion's slot 1, 4.5 CLK periods after the compare edge, and
-//     DVALID stays high for one period; the first DVALID after release belongs to the first
-//     conversion with a whole auto-zero (at the 11th rising edge that sees RST_N high);
+//     starts the next conversion's slot 1, 4.5 CLK periods after that fall of CLK, and
+//     DVALID stays high for one period: a host takes DOUT on DVALID's falling edge, as on
+//     the macro, where both change on the same CLK edge; the first DVALID after release
+//     belongs to the first conversion with a whole auto-zero (at the 11th rising edge that
+//     sees RST_N high);
 //   - DOUT and DVALID change T_CO after their CLK edge (or after RST_N falls).
 // What makes the outputs X: a supply off (VDDA or VDDD not 1, VSS not 0), T_CO later, and
 // from then until RST_N is low with the supplies on (the registers lose their state);
@@ -95,7 +98,7 @@ module adc_top_beh #(
     end
   end
 
-  // The compare edge: the fall of CLK in slot 0.
+  // the view's compare edge: the fall of CLK in slot 0 (the macro's LAT rises later)
   always @(negedge CLK)
     if (powered && !lost && RST_N === 1'b1 && slot_of(n) == 0)
       decided = quantise(VIN, VREFH, VREFL, VCM, IBIAS);

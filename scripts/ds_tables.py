@@ -27,6 +27,9 @@ CORNERS = ["tt_27C_1v80", "ss_0C_1v70", "ss_105C_1v70", "ff_105C_1v90"]
 # the benches that run on the drawn pair's extracted netlist; the model bench characterises
 # the whole core and the extracted pair; the others run on schematics with wire estimates
 EXTRACTED = {"offset", "decision", "memory", "memory_reset", "pairgain"}
+# the adc bench runs adc_top as shipped: the schematic's wire estimates, the kit cells' netlists
+POWER_NOTE = ("on the schematic with the floor-plan wire estimates and the kit cells' netlists "
+              "without layout parasitics; the drawn layout's parasitics raise it and are not counted")
 
 
 def fail(text):
@@ -131,6 +134,9 @@ def results(build, label, rows):
             src = source(spec) if config == "adc" else "extracted pair"
             lines.append(f"| {name} | {limit_text(spec)} | {worst} | {span} | {src} | {status(item, spec)} |")
         lines.append("")
+        if config == "adc":
+            lines.append(f"The supply_power figure is {POWER_NOTE}.")
+            lines.append("")
         lines.append(f"Verdict of `signoff run signoff/{config}.toml`: {report['verdict']}.")
         lines.append("")
     return "\n".join(lines).rstrip() + "\n"
@@ -186,6 +192,8 @@ def characteristics(build, label, rows):
         lo, hi = min(got), max(got)
         lines.append(f"| {about} | {fmt(lo[0])} ({lo[1]}) | {fmt(power['tt_27C_1v80'][key])} | "
                      f"{fmt(hi[0])} ({hi[1]}) | mW | | schematic |")
+    lines += ["", "Each power figure of this table (the supply power row above and the last three) is "
+              f"{POWER_NOTE}."]
     return "\n".join(lines) + "\n"
 
 

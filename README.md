@@ -29,16 +29,22 @@ bubble-tolerant (popcount) encoder.
 
 A conversion is four CLK slots (CLK = 4 fs): slot 0 compares (LAT and AMP), slots 1-2
 auto-zero (the offset-storage switch closes in slot 2 only, after the preamplifier has
-recovered), slot 3 amplifies. Latency: DVALID rises 4.5 CLK periods (11.25 ns at 100 MS/s) after
-the compare edge (CLK's falling edge in slot 0); DOUT holds for the conversion, DVALID is high for one CLK period. A held
-RST_N parks every slice in auto-zero; DVALID stays low until the first whole conversion.
+recovered), slot 3 amplifies. VIN is compared at LAT's rise at the slices, which follows CLK's
+falling edge in slot 0 by the delays of adc_ctrl and adc_phgen; VIN must be settled by then
+and held until AMP falls. Latency: DVALID rises 4.5 CLK periods (11.25 ns at 100 MS/s) after
+that CLK falling edge; DOUT holds for the conversion, DVALID is high for one CLK period, and
+the two change on the same CLK edge, so take DOUT on DVALID's falling edge. A held RST_N
+parks every slice in auto-zero; DVALID stays low until the first whole conversion. After
+power-up hold RST_N low until the bias has settled (datasheet, section 5).
 
 ## Results
 
 Headline: every threshold within 0.4 LSB of ideal in 99% of 1,000 model instances at every
 corner (INL p99 0.22 LSB, DNL p99 0.29 LSB at ff_105C_1v90; SNDR median 25.6 dB), the
 whole ADC on transistors converting the staircase without error at 100 and 150 MS/s at all
-four corners, 5.58 mW at tt. Open: loop gain, ladder tap settling and the memory term
+four corners, 5.58 mW at tt (on the schematic with the floor-plan wire estimates and the kit
+cells' netlists without layout parasitics; the drawn layout's parasitics raise it and are not
+counted). Open: loop gain, ladder tap settling and the memory term
 (signoff/pending, each with its attempts). CI (`make test`) took 45 minutes on 8 cores in
 that run and about 300 CPU-minutes, over the aim of 30 minutes and 200 CPU-minutes: the
 locked 160 offset samples (86 CPU-minutes), eight whole-ADC runs (88) and the model bench
@@ -96,6 +102,8 @@ Figures of the CI run of 2026-12-24 (`.ci/run` on a clean clone of commit ed2129
 | loop_gain_pair_b | >= 7 | 5.48 (ff_105C_1v90) | 5.48 to 8.19 | extracted pair | open (signoff/pending) |
 | residual_offset_sigma_b | <= 2 mV | 1.35 (ff_105C_1v90, sigma of 40 samples) | 0.76 to 1.35 | extracted pair | met |
 | dnl_p99_typical | <= 0.5 LSB | 0.206 (tt_27C_1v80) |  | model | met |
+
+The supply_power figure is on the schematic with the floor-plan wire estimates and the kit cells' netlists without layout parasitics; the drawn layout's parasitics raise it and are not counted.
 
 Verdict of `signoff run signoff/adc.toml`: OPEN.
 

@@ -76,8 +76,9 @@ and VREFL through 0.25 ohm, VCM through 50 ohm, IBIAS ideal, CLK with 50 ps edge
   100 ohm VIN is within 0.24 mV of its source at the compare edge (core bench,
   ss_105C_1v70, the run named in section 6; row vin_kick, limit 0.5 mV). A source of more
   than 100 ohm, or one whose own output settles slower than about 0.3 ns, is outside the
-  characterised conditions; a divider of the supply needs a buffer or a capacitor of at
-  least 30 pF at VIN (ten times the switched load) and its settling checked.
+  characterised conditions. A divider of the supply needs a buffer that drives VIN through
+  100 ohm or less: VIN draws a mean current that grows with its distance from mid-scale,
+  and a 1 kohm divider with 30 pF at VIN gives wrong codes.
 - **VREFH, VREFL.** 1.0 mA flows through the ladder at tt (0.85-1.12 mA over the corners,
   section 6's pin currents). The ladder's units are 25 ohm, so a source impedance of
   0.25 ohm already moves the end taps by about 0.2 mV (ladder bench, tap_dc_err_mv):
@@ -89,11 +90,11 @@ and VREFL through 0.25 ohm, VCM through 50 ohm, IBIAS ideal, CLK with 50 ps edge
   decoupling (the benches: ideal 1.1 V behind 50 ohm).
 - **IBIAS.** 20 uA from a current source with compliance down to 0.7 V; the pin is an
   NMOS diode's gate and drain. The preamplifiers' and latches' currents scale with it.
-- **CLK.** 4 fs, duty 40-60%, edges of 50 ps or less. The compare edge is CLK's falling
-  edge, so the duty cycle moves it: at 40% AMP is 2.64 ns (limit of the design 1.5 ns), at
-  60% the D-to-capture slack is 0.55 ns, both at ss_0C_1v70, and every phase row holds at
-  ss_0C_1v70 and ff_105C_1v90 at both ends (phgen bench, `--at duty=0.4,0.6`, hand runs of
-  2026-12-24).
+- **CLK.** 4 fs, duty 40-60%, edges of 50 ps or less. The compare edge follows CLK's
+  falling edge (section 5), so the duty cycle moves it: at 40% AMP is 2.64 ns (limit of
+  the design 1.5 ns), at 60% the D-to-capture slack is 0.55 ns, both at ss_0C_1v70, and
+  every phase row holds at ss_0C_1v70 and ff_105C_1v90 at both ends (phgen bench,
+  `--at duty=0.4,0.6`, hand runs of 2026-12-24).
 - **Supplies.** VDDA draws about 2.4 mA on average with spikes to about 10 mA at the
   phase edges (section 6); decouple VDDA and VDDD at the macro.
 
@@ -103,19 +104,30 @@ A conversion is four CLK slots (a slot is one CLK period, 2.5 ns at 100 MS/s):
 
 | Slot | Phases | What happens |
 |---|---|---|
-| 0 | AMP; LAT from mid-slot | the compare edge is LAT's rise at CLK's falling edge in mid-slot 0 |
+| 0 | AMP; LAT from mid-slot | the compare edge is LAT's rise at the slices, which follows CLK's falling edge in mid-slot 0 by the delays of adc_ctrl and adc_phgen |
 | 1 | AZCM, AZTAP | Cin+ on its tap, the preamplifier's gates on VCM; S_oos open |
 | 2 | AZTAP, AZOOS; AZCM for its first two gate delays | capture of D at the slot's start; Coos stores the output offset |
 | 3 | AMP | VIN reaches the gates through Cin+ |
 
-- Latency: DVALID rises 4.5 CLK periods (11.25 ns at 100 MS/s) after the compare edge of
-  the conversion whose code it carries. DOUT holds its code for the whole conversion and
-  DVALID is high for one CLK period; take DOUT on DVALID's rising edge or later.
+- Latency: DVALID rises at the CLK rising edge 4.5 CLK periods (11.25 ns at 100 MS/s)
+  after CLK's falling edge in slot 0 of the conversion whose code it carries. DOUT holds
+  its code for the whole conversion and DVALID is high for one CLK period. DOUT and DVALID
+  change on the same CLK edge, so take DOUT on DVALID's falling edge (DOUT then holds for
+  three more CLK periods).
 - Reset: RST_N low parks every slice in auto-zero at once (no clock needed). DVALID stays
-  low until the first conversion with a whole auto-zero after release; the first code
-  after release is right (row reset_first_codes).
-- The sampling instant of VIN is the compare edge's AMP window: VIN must be settled by the
-  compare edge (CLK's falling edge in slot 0).
+  low until the first conversion with a whole auto-zero after release. After VDDA, VDDD and
+  IBIAS are up, hold RST_N low for at least 0.5 us; codes before then can be wrong even
+  with DVALID high. The bias lines VBN and VBNC hold the gates of fifteen preamplifier
+  tails and cascodes and are charged by adc_bias's 20 uA and 10 uA branches: after a
+  supply step with IBIAS on, VBN, VBNC and VBL come within 1 % of their final values at
+  most 279 ns after the step (VBNC at ss_105C_1v70; the bias bench's deck loaded as in the
+  core, with its fifteen preamplifiers, fifteen latches and the core lines' 0.1 pF, VDDA
+  and VCM stepped from 0 V in 2 ns, hand runs of 2026-12-25 at the four corners).
+  After a reset with the supplies and bias settled, the first code after release is right
+  (row reset_first_codes).
+- VIN is compared at LAT's rise at the slices, which follows CLK's falling edge in slot 0
+  by the delays of adc_ctrl and adc_phgen; VIN must be settled by then and held until AMP
+  falls.
 
 ## 6. Electrical characteristics
 
@@ -174,6 +186,8 @@ Figures of the CI run of 2026-12-24 (`.ci/run` on a clean clone of commit ed2129
 | Supply power, VDDA and VDDD, 100 MS/s | 4.93 (ss_0C_1v70) | 5.58 | 6.53 (ff_105C_1v90) | mW | | schematic |
 | Reference power, VREFH, VREFL and VCM, 100 MS/s | 0.336 (ss_105C_1v70) | 0.398 | 0.445 (ff_105C_1v90) | mW | | schematic |
 | IBIAS power, 100 MS/s | 0.0169 (ff_105C_1v90) | 0.0174 | 0.0179 (ss_0C_1v70) | mW | | schematic |
+
+Each power figure of this table (the supply power row above and the last three) is on the schematic with the floor-plan wire estimates and the kit cells' netlists without layout parasitics; the drawn layout's parasitics raise it and are not counted.
 <!-- end of characteristics -->
 
 Offset with auto-zero held off and on (the same comparator; auto-zero off means the
@@ -281,9 +295,11 @@ power pins is in rtl/ (section 10).
 rtl/adc_top_beh.sv (module adc_top_beh, not synthesisable) has adc_top's pins in the same
 order: VDDA, VDDD and VSS as supply nets (on: VDDA and VDDD at 1, VSS at 0), VIN, VREFH,
 VREFL and VCM as real voltages, IBIAS as a real current. It converts VIN against the ideal
-ladder's thresholds at each compare edge (CLK's fall in slot 0), reproduces the logic's
-slots, park, release (two-flop synchroniser, slot 1 at the third rising edge with RST_N
-high) and the 4.5-period latency, with DOUT and DVALID T_CO (1.1 ns by default) after
-their edge. A supply off makes the outputs X until the next reset; references, common
-mode or bias missing make the code X. It models no offset, noise, kick or settling: for
-those use section 6. tests/test_adc_top_beh.py runs its own test in Icarus.
+ladder's thresholds at CLK's fall in slot 0 (the macro compares later, at LAT's rise:
+section 5), reproduces the logic's slots, park, release (two-flop synchroniser, slot 1 at
+the third rising edge with RST_N high) and the 4.5-period latency, with DOUT and DVALID
+T_CO (1.1 ns by default) after their edge. DOUT and DVALID change together, as they do on
+the macro, so take DOUT on DVALID's falling edge there too. A supply off makes the
+outputs X until the next reset; references, common mode or bias missing make the code X.
+It models no offset, noise, kick or settling, nor the bias's settling after power-up: for
+those use sections 5 and 6. tests/test_adc_top_beh.py runs its own test in Icarus.

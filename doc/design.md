@@ -58,7 +58,7 @@ CLK runs at 4 fs; a slot is one CLK period (2.5 ns at 100 MS/s).
 
 | Slot | Phases | What happens |
 |---|---|---|
-| 0 | AMP; LAT from its middle | the compare edge is LAT's rise at CLK's falling edge in mid-slot 0; the latch regenerates and the SR latch holds D until the next compare edge |
+| 0 | AMP; LAT from its middle | the compare edge is LAT's rise at the slices, which follows CLK's falling edge in mid-slot 0 by the delays of adc_ctrl's LATR flop and adc_phgen's line buffers; VIN must be settled by then and held until AMP falls; the latch regenerates and the SR latch holds D until the next compare edge |
 | 1 | AZCM, AZTAP (LAT until mid-slot) | Cin+ on its tap, gates on VCM; S_oos open, so the preamplifier recovers from the last sample into its light load |
 | 2 | AZTAP, AZOOS; AZCM for its first 2D | capture flops take D at the slot's start; S_oos closes on a recovered output; AZCM falls 2D after AZOOS rises, so Coos stores S_cm's injection step for about 2 ns |
 | 3 | AMP | auto-zero ends in the order AZOOS, AZTAP falling, AMP rising, one D apart; VIN reaches the gates through Cin+ |
@@ -66,7 +66,7 @@ CLK runs at 4 fs; a slot is one CLK period (2.5 ns at 100 MS/s).
 AMP lasts 2.89 ns at ss (phgen, four corners: 2.89-3.22 ns), so the preamplifier settles
 from the kick that the other slices' bottom plates give VIN. Every switch opens before the
 next closes: the least gap is 118 ps (phgen, ff_105C_1v90). DVALID rises 4.5 CLK periods
-(11.25 ns at 100 MS/s) after the compare edge, at the start of the next conversion's
+(11.25 ns at 100 MS/s) after CLK's falling edge in slot 0, at the start of the next conversion's
 slot 1 (the popcount encoder in three registered stages, one a period, so that the logic
 closes timing at the flow's slow corner); D-to-capture
 slack, with the 2 ns decision limit and 0.3 ns of setup taken, is 0.80 ns (phgen,
@@ -79,13 +79,16 @@ res_high_po and MIM (4.3-6.7 ns, phgen, four corners), longer than one slot of r
 so a reset never stores a saturated output. The park vector differs from every slot's in
 PARK. Release enters slot 1 at the third CLK edge after RST_N rises; PARK falls at that
 edge and AZOOS opens at once. A primed flag holds DVALID low until the first conversion
-with a whole auto-zero, AMP and LAT after release.
+with a whole auto-zero, AMP and LAT after release. The flag knows nothing of the bias: after
+power-up VBN and VBNC charge the gates of fifteen tails and cascodes from adc_bias's 20 uA
+and 10 uA branches, and codes taken before they settle can be wrong with DVALID high, so
+the datasheet (section 5) asks for RST_N held low for a time after the supplies and IBIAS.
 
 ## 4. Budgets
 
 | Quantity | Budget | Figure (run) |
 |---|---|---|
-| Supply power, tt, 100 MS/s | <= 6 mW (limit 7) | 4.98 mW (adc, tt_27C_1v80); reference 0.40 mW and IBIAS 0.017 mW apart |
+| Supply power, tt, 100 MS/s | <= 6 mW (limit 7) | 5.58 mW (CI), on the schematic with the floor-plan wire estimates and the kit cells' netlists without layout parasitics (the drawn layout's parasitics raise it and are not counted); reference 0.40 mW and IBIAS 0.017 mW apart |
 | Whole-core threshold error at T1, T8, T15, no mismatch | <= 2 mV | 0.78 mV (core, ss_0C_1v70); 0.25-0.78 mV over the four corners |
 | VIN at the compare edge, whole core | within 0.5 mV | 0.24 mV (core, ss_105C_1v70) |
 | Loop gain A k k2 | >= 7 at every corner | 5.97 (preamp, ff_105C_1v90); in place 5.48 (pairgain, ff, extracted fourth cut): open |
@@ -184,7 +187,7 @@ Fourth cut (2026-12-24, doc/failures.md has the runs):
 
 Second and third cuts:
 
-- The compare edge moved to CLK's falling edge in slot 0 (AMP 1.6 to 2.9 ns at ss), and
+- The compare edge moved to mid-slot 0, LAT following CLK's falling edge (AMP 1.6 to 2.9 ns at ss), and
   AZCM now falls early in slot 2 with S_oos closed (S_cm's step stored on Coos): the
   whole core's T15 error at ss_105C_1v70 went from +7.4 mV (first cut) to +3.35 mV.
 - S_cm and S_oos are PMOS alone (no NMOS junctions on the held nodes, no dummy).
